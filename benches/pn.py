@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""VCO phase noise bench (ISF and .noise, estimated)"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kahti import isf
+from kahti.waves import WaveformError
+
+F_NOMINAL = 6.4e9
+STEPS_PER_CYCLE = 200
+BAND = 3
+KICKS = 24
+SPACING = 14
+SETTLE = 8
+SLOW_MODES = 1
+START = 30e-9
+TAIL = 40e-9
+DC_CURRENT = 20e-6
+DC_RUN = 80e-9
+DC_FIT = 30e-9
+BIAS_POINTS = 16
+OFFSET = 1e6
+KICK_SHARE = 0.01
+TANK_INDUCTANCE = 1.0e-9
+
+
+def log(message):
+    print(f"pn: {message}", flush=True)
+
+
+class Bench:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SystemExit(f"pn: {missing} is not set; run the bench through signoff")
+        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+        self.cells = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(self.netlist).read_text()))
+        if "vco_core" not in self.cells:
+            raise SystemExit("pn: the netlist holds no vco_core")
+        self.step = 1 / F_NOMINAL / STEPS_PER_CYCLE
+
+    def circuit(self):
+        """Supplies, bias, the core with its coil and the loads it drives in the loop."""
+        vdd = self.vdd
+        bits = [(BAND >> bit) & 1 for bit in range(3)]
+        lines = [
+            f"vdd vdd 0 {vdd}",
+            f"vtune vtune 0 {vdd / 2}",
+            *[f"vband{bit} band{bit} 0 {vdd * value}" for bit, value in enumerate(bits)],
+            "itail vdd i_vco dc 100u",
+            "xvco outp outn vtune i_vco band0 band1 band2 vdd 0 vco_core",
+            "xcoil outp outn ct vdd 0 coil",
+            "xwire_p outp 0 cparasitic c=12f",
+            "xwire_n outn 0 cparasitic c=12f",
+        ]
+
+        # add the divider and buffer inputs, each with its own estimated load
+        if "cml_div2" in self.cells:
+            lines += [
+                "idiv vdd i_div dc 100u",
+                "xdiv outp outn div_p div_n i_div vdd 0 cml_div2",
+                "* second divider input and wire",
+                "xdiv_load_p div_p 0 cparasitic c=25f",
+                "xdiv_load_n div_n 0 cparasitic c=25f",
+            ]
+        else:
+            lines += ["xdiv_in_p outp 0 cap_cmim w=4u l=4u", "xdiv_in_n outn 0 cap_cmim w=4u l=4u"]
+        if "outbuf" in self.cells:
+            lines += [
+                "ibuf vdd i_buf dc 100u",
+                "xbuf outp outn buf_p buf_n i_buf vdd 0 outbuf",
+                "* serializer input: gate and wire on each side",
+                "xload_gate_p buf_p 0 cap_cmim w=7.3u l=7.3u",
+                "xload_gate_n buf_n 0 cap_cmim w=7.3u l=7.3u",
+                "xload_wire_p buf_p 0 cparasitic c=40f",
+                "xload_wire_n buf_n 0 cparasitic c=40f",
+            ]
+        else:
+            lines += ["xbuf_in_p outp 0 cap_cmim w=4u l=4u", "xbuf_in_n outn 0 cap_cmim w=4u l=4u"]
+        return lines
+
+    def ngspice(self, name, body, control):
+        """Write deck NAME, run it in batch on one thread and return its log."""
+        deck = self.folder / f"{name}.sp"
+        lines = [
+            f"* KAHTI pn bench, {name}",
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            *body,
+            ".control",
+            "set num_threads=1",
+            *control,
+            ".endc",
+            ".end",
+        ]
+        deck.write_text("\n".join(lines) + "\n")
+        log(f"running {name}")
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(text)
+        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|.*Timestep too small|.*simulation\(s\) aborted)", text):
+            raise SystemExit(f"pn: ngspice failed on {name}; see {self.folder / name}.log")
+        return text
+
+    def transient(self, name, stop, kick=None):
+        """Run the oscillator, with an optional PWL kick source into outp."""
+        body = [*self.circuit(), ".option method=trap", f".ic v(outp)={0.5 * self.vdd + 0.1:.4f} v(outn)={0.5 * self.vdd - 0.1:.4f}"]
+        if kick:
+            body.append("ikick 0 outp pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in kick) + ")")
+        data = self.folder / f"{name}.txt"
+        self.ngspice(name, body, [
+            "save v(outp) v(outn)",
+            f"tran {self.step:.6e} {stop:.6e} 0 {self.step:.6e}",
+            f"wrdata {data} v(outp) v(outn)",
+        ])
+        return isf.read_run(data, START)
+
+    def noise(self, bias):
+        """.noise with outp and outn held at each bias point, into p, into n and across."""
+        body = [
+            *self.circuit(),
+            "vhold_p hold_p 0 dc 0 ac 1",
+            "vhold_n hold_n 0 dc 0",
+            "vsense_p hold_p outp dc 0",
+            "vsense_n hold_n outn dc 0",
+            "* noiseless current probes, 1 V per A",
+            "hprobe_p probe_p 0 vsense_p 1",
+            "hprobe_n probe_n 0 vsense_n 1",
+        ]
+        control = []
+        for index, (outp, outn) in enumerate(bias):
+            control += [f"alter vhold_p dc={outp:.6f}", f"alter vhold_n dc={outn:.6f}"]
+            for output, probe in (("p", "v(probe_p)"), ("n", "v(probe_n)"), ("d", "v(probe_p,probe_n)")):
+                for band, frequency in (("white", self.frequency), ("flicker", OFFSET)):
+                    control += [
+                        f"noise {probe} vhold_p lin 1 {frequency:.6e} {frequency:.6e} 1",
+                        f"echo pn_noise phase={index} output={output} band={band}",
+                        "print all",
+                        "destroy all",
+                    ]
+        return isf.read_noise_log(self.ngspice("noise", body, control), len(bias))
+
+    def run(self):
+        log(f"corner {self.corner}, band {BAND}, vtune {self.vdd / 2:.3f} V")
+
+        # run the unkicked reference
+        period_guess = 1 / F_NOMINAL
+        kicks_end = START + (KICKS * SPACING + 30) * period_guess * 1.2 + TAIL
+        stop = kicks_end + DC_RUN
+        time, outp, outn = self.transient("reference", stop)
+        reference = isf.edges_of(time, outp, outn, START)
+        if np.count_nonzero(reference < kicks_end) < KICKS * SPACING + 30:
+            raise WaveformError(f"the oscillator made only {reference.size} cycles after {START * 1e9:.0f} ns")
+        period = float(np.mean(np.diff(reference[:KICKS * SPACING])))
+        self.frequency = 1 / period
+        differential = outp - outn
+        early = (time > reference[0]) & (time < reference[20])
+        amplitude = (differential[early].max() - differential[early].min()) / 2
+        log(f"{self.frequency / 1e9:.4f} GHz, {amplitude * 1e3:.0f} mV differential peak")
+
+        # size and place the kicks, stepping over one cycle
+        c_estimate = 2 / ((2 * math.pi * self.frequency) ** 2 * TANK_INDUCTANCE)
+        charge = KICK_SHARE * c_estimate * amplitude / 2
+        width = period / 40
+        first = 20
+        kick_times = np.array([reference[first + SPACING * k] + period * (k + 0.25) / KICKS for k in range(KICKS)])
+        peak = 2 * charge / width
+        points = [(0.0, 0.0)]
+        for moment in kick_times:
+            points += [(moment - width / 2, 0.0), (moment, peak), (moment + width / 2, 0.0)]
+
+        # end with a steady current, whose frequency shift checks c0
+        points += [(kicks_end, 0.0), (kicks_end + 1e-9, DC_CURRENT), (stop, DC_CURRENT)]
+
+        # run the kicked oscillator and extract the ISF at outp
+        kicked_time, kicked_p, kicked_n = self.transient("kicked", stop, points)
+        all_edges = isf.edges_of(kicked_time, kicked_p, kicked_n, START)
+        edges = all_edges[all_edges < kicks_end]
+        reference, dc_reference = reference[reference < kicks_end], reference
+        delays = self.delays(edges, reference, kick_times, period)
+        node_capacitance = self.node_capacitance(kicked_time, kicked_p - kicked_n, time, differential, kick_times + width / 2, delays, charge)
+        q_max = node_capacitance * amplitude / 2
+        result, fast, response = isf.extract_isf(edges, reference, kick_times, charge, q_max, SETTLE, SLOW_MODES)
+        series, fast_series = isf.fourier(result), isf.fourier(fast)
+        c0_dc = isf.dc_c0(all_edges, dc_reference, stop - DC_FIT, stop, DC_CURRENT, q_max)
+        if abs(c0_dc - series.c0) > 0.2 * abs(c0_dc) + 0.02:
+            log(f"warning: c0 from the kicks ({series.c0:.3f}) and from the steady current ({c0_dc:.3f}) disagree")
+        log(f"kick {charge * 1e15:.2f} fC, C_node {node_capacitance * 1e15:.0f} fF, q_max {q_max * 1e15:.1f} fC")
+        log(f"kick fit misses by {response.residual * 1e15:.2f} fs rms; slow mode of {response.taus[0] * 1e9:.1f} ns")
+        if response.taus[0] > 0.5 * (kicks_end - kick_times[0]):
+            log("warning: the slow mode is long against the run, so its share of each kick is extrapolated")
+
+        # hold the tank at bias points over one cycle and gather the device noise
+        bias_phases = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+        cycle_start = reference[first - 2]
+        moments = cycle_start + bias_phases / (2 * math.pi) * period
+        bias = list(zip(np.interp(moments, time, outp), np.interp(moments, time, outn)))
+        blocks = self.noise(bias)
+        white, flicker, names = self.sources(blocks, len(bias))
+        estimate = isf.cyclostationary(series, bias_phases, white, flicker, q_max, OFFSET)
+
+        # rank the flicker sources by their share of the 1/f^3 part
+        gamma_p, gamma_n = series(bias_phases), series(bias_phases + math.pi)
+        shares = [float(np.mean(gamma_p * into_p + gamma_n * into_n)) ** 2 for into_p, into_n in flicker]
+        for share, name in sorted(zip(shares, names), reverse=True)[:4]:
+            log(f"flicker source {name}: {100 * share / sum(shares):.0f} % of the 1/f^3 part")
+
+        # print the figures, all estimated
+        print(f"freq_ghz = {self.frequency / 1e9:.4f}")
+        print(f"amp_diff_mv = {amplitude * 1e3:.1f}")
+        print(f"c_node_ff = {node_capacitance * 1e15:.1f}")
+        print(f"gamma_rms = {series.rms:.4f}")
+        print(f"c0 = {series.c0:.4f}")
+        print(f"c0_fast = {fast_series.c0:.4f}")
+        print(f"c0_dc = {c0_dc:.4f}")
+        print(f"slow_tau_ns = {response.taus[0] * 1e9:.2f}")
+        print(f"abs_c0 = {abs(series.c0):.4f}")
+        print(f"pn_white_1mhz_dbc = {estimate.white_dbc:.2f}")
+        print(f"pn_flicker_1mhz_dbc = {estimate.flicker_dbc:.2f}")
+        print(f"pn_1mhz_dbc = {estimate.total_dbc:.2f}")
+        print(f"fcorner_khz = {estimate.corner / 1e3:.2f}")
+        log(f"figures are estimates for {self.netlist}: ISF from charge kicks, device noise from .noise at the bias points")
+
+    @staticmethod
+    def delays(edges, reference, kick_times, period):
+        """Delay of the kicked run against the reference just before each kick."""
+        count = min(edges.size, reference.size)
+        delay, at = edges[:count] - reference[:count], reference[:count]
+        found = []
+        for kick in kick_times:
+            before = delay[(at > kick - 2.5 * period) & (at < kick - 0.5 * period)]
+            if before.size == 0:
+                raise WaveformError(f"no crossings before the kick at {kick:.4g} s")
+            found.append(before.mean())
+        return np.array(found)
+
+    @staticmethod
+    def node_capacitance(time, differential, reference_time, reference, ends, delays, charge):
+        """Charge over the differential step that a kick leaves, C_node = dq / dv_d.
+
+        The reference is shifted by the delay that earlier kicks left, so only this kick's
+        step remains. An ideal tank gives 2 C_d, the capacitance of the half circuit.
+        """
+        steps = np.interp(ends, time, differential) - np.interp(ends - delays, reference_time, reference)
+        step = float(np.median(steps))
+        if not step > 0:
+            raise WaveformError(f"the kicks left a differential step of {step:.3g} V")
+        return charge / step
+
+    @staticmethod
+    def sources(blocks, count):
+        """White densities at each bias point and the signed flicker amplitude of each device."""
+        def total(output, band):
+            return np.array([blocks[(index, output, band)]["onoise_spectrum"] ** 2 for index in range(count)])
+
+        pp, nn, dd = total("p", "white"), total("n", "white"), total("d", "white")
+        white = (pp, nn, (pp + nn - dd) / 2)
+
+        # sign each device's amplitude into n by its cross density with p
+        devices = isf.device_totals(blocks[(0, "p", "flicker")])
+        flicker, names = [], []
+        for device in devices:
+            parts = {output: np.array([isf.flicker_part(blocks[(index, output, "flicker")], device) for index in range(count)])
+                     for output in "pnd"}
+            if not np.any(parts["p"]) and not np.any(parts["n"]):
+                continue
+            sign = np.sign(parts["p"] ** 2 + parts["n"] ** 2 - parts["d"] ** 2)
+            if parts["p"].sum() >= parts["n"].sum():
+                flicker.append((parts["p"], sign * parts["n"]))
+            else:
+                flicker.append((sign * parts["p"], parts["n"]))
+            names.append(device.removeprefix("onoise_"))
+        if not flicker:
+            raise ValueError("no device reported flicker noise")
+        return white, flicker, names
+
+
+def main():
+    try:
+        Bench().run()
+    except (WaveformError, ValueError) as error:
+        raise SystemExit(f"pn: {error}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

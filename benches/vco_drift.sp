@@ -1,0 +1,77 @@
+* vco drift between -40 C and 125 C
+
+* supplies
+vdd vdd 0 {vdd}
+vddcore vddc 0 {vdd}
+vddbuf vddb 0 {vdd}
+.csparam supply={vdd}
+itail vdd itl dc 100u
+idiv vdd idv dc 100u
+ibuf vdd ibf dc 100u
+
+* tuning voltage
+* Feed vtune through a few hundred ohms, as the loop filter's C2 holds it at these
+* time scales. A larger resistor lets the varactors' rectified charge move vtune for
+* several nanoseconds after start-up.
+vtune vts 0 dc 0.6
+xrtune vts vtune 0 rppd w=2u l=3u b=0
+
+* band bits through the logic's output resistance
+vbit0 bs0 0 dc 0
+vbit1 bs1 0 dc 0
+vbit2 bs2 0 dc 0
+xrbit0 bs0 band0 0 rppd w=2u l=1.5u b=0
+xrbit1 bs1 band1 0 rppd w=2u l=1.5u b=0
+xrbit2 bs2 band2 0 rppd w=2u l=1.5u b=0
+
+* oscillator and coil
+xcore outp outn vtune itl band0 band1 band2 vddc 0 vco_core
+xcoil outp outn ct vddc 0 coil
+
+* first divider as the oscillator load, its outputs loaded like the second divider input
+xdiv outp outn divp divn idv vdd 0 cml_div2
+xcdivp divp 0 cap_cmim w=4u l=4u
+xcdivn divn 0 cap_cmim w=4u l=4u
+
+* output buffer into the serializer input (80 fF gate and 40 fF wire a side)
+xbuf outp outn serp sern ibf vddb 0 outbuf
+xcserp serp 0 cap_cmim w=9u l=9u
+xcsern sern 0 cap_cmim w=9u l=9u
+
+* start-up kick of 6 fC
+ikick 0 outp pulse(0 200u 20p 10p 10p 20p 1)
+
+.option method=trap
+.save v(outp) v(outn)
+
+.control
+* sweep every band over the window at both ends of the temperature range
+* Each point runs 6 ns and the post script measures over the last 2 ns, as in
+* the vco bench.
+let vlow = 0.3
+let vhigh = supply - 0.3
+echo "temp band index vtune" > drift_points.txt
+foreach celsius -40 125
+  option temp=$celsius
+  foreach band 0 1 2 3 4 5 6 7
+    let bit2 = floor($band/4)
+    let bit1 = floor(($band - 4*bit2)/2)
+    let bit0 = $band - 4*bit2 - 2*bit1
+    let level0 = bit0*supply
+    let level1 = bit1*supply
+    let level2 = bit2*supply
+    alter vbit0 dc = $&level0
+    alter vbit1 dc = $&level1
+    alter vbit2 dc = $&level2
+    foreach index 0 1 2 3 4 5 6
+      let vt = vlow + $index*(vhigh - vlow)/6
+      alter vtune dc = $&vt
+      tran 2.8p 6n 0 2.8p
+      wrdata drift_t{$celsius}_b{$band}_{$index}.dat v(outp) v(outn)
+      echo "{$celsius} {$band} {$index} $&vt" >> drift_points.txt
+      destroy all
+    end
+  end
+end
+.endc
+.end

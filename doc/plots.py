@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from kahti import lockmeas  # noqa: E402
+from kahti.waves import crossings, read_wrdata  # noqa: E402
+
+SETTLE_VECTORS = ["v(xdut.ref_pfd)", "v(xdut.fb)", "v(xdut.vtune)", "v(xdut.vco_p,xdut.vco_n)", "i(vdd)"]
+
+
+def lock(run, output):
+    waves = read_wrdata(Path(run) / "settle.txt", SETTLE_VECTORS)
+    time, ref = waves["v(xdut.ref_pfd)"]
+    level = 0.5 * (ref.max() + ref.min())
+    ref_edges = crossings(time, ref, level, "rise")
+    fb_edges = crossings(*waves["v(xdut.fb)"], level, "rise")
+    edge_times, errors = lockmeas.phase_errors(ref_edges, fb_edges)
+
+    # vtune and phase error
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    top.plot(time * 1e9, waves["v(xdut.vtune)"][1], lw=0.8)
+    top.set_ylabel("vtune (V)")
+    bottom.plot(edge_times * 1e9, errors * 1e12, ".", ms=2)
+    bottom.axhline(50, color="grey", lw=0.5)
+    bottom.axhline(-50, color="grey", lw=0.5)
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title("Lock transient at typical, transistor loop (schematic)")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+def main():
+    if len(sys.argv) != 4 or sys.argv[1] not in ("lock", "tuning"):
+        sys.exit("usage: plots.py lock|tuning RUN_FOLDER OUTPUT.png")
+    kind, run, output = sys.argv[1:]
+    {"lock": lock, "tuning": tuning}[kind](run, output)
+
+
+def tuning(run, output):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import vco_post
+    from kahti import tuning as curves
+
+    # read every band's points
+    folder = Path(run)
+    rows = vco_post.read_points(folder)
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for band in range(vco_post.BANDS):
+        points = rows[rows[:, 0] == band]
+        points = points[np.argsort(points[:, 2])]
+        frequency = []
+        for _, index, _ in points:
+            data = read_wrdata(folder / f"vco_b{band}_{int(index)}.dat", vco_post.NAMES)
+            time, outp = data["outp"]
+            frequency.append(curves.oscillation(time, outp, data["outn"][1], vco_post.SETTLED)[0])
+        axis.plot(points[:, 2], np.asarray(frequency) / 1e9, marker=".", label=f"band {band}")
+
+    axis.axhspan(6.27, 6.53, color="grey", alpha=0.2)
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("VCO tuning curves at typical (schematic)")
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+if __name__ == "__main__":
+    main()

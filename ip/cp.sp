@@ -1,0 +1,75 @@
+* KAHTI charge pump
+.subckt cp up upb dn dnb out i_ref cp_en vdd vss
+
+* invert enable
+xmpinv enb cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ logic inverter
+xmninv enb cp_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ logic inverter
+
+* take the reference current
+* The input is a cascoded diode so that it sees the sink's drain voltage.
+xmnrefc i_ref vcn rfs vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u $ cascode, copies the sink drain voltage
+xmnref rfs i_ref vss vss sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u $ 50 uA unit
+
+* bias lines
+xmnpb vpb i_ref vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 25 uA for vpb
+xmppb vpb vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ vpb diode, 25 uA
+xmpcn vcn vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 25 uA for vcn
+xmncn vcn vcn vss vss sg13_lv_nmos w=0.8u l=0.5u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ narrow diode sets the sink drain near 0.15 V
+xmncp vcp i_ref vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 25 uA for vcp
+xmpcp vcp vcp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ narrow diode sets the source drain near 0.15 V
+
+* down current, 4 units
+xmndn sn i_ref vss vss sg13_lv_nmos w=40u l=1u ng=16 ad=6.8p as=7.65p pd=45.44u ps=51.12u $ 200 uA, 4x the input unit
+xmndnc cn vcn sn vss sg13_lv_nmos w=40u l=0.25u ng=16 ad=6.8p as=7.65p pd=45.44u ps=51.12u $ cascode
+xmndnsw out dn cn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ steering switch, about 30 mV on
+xmndnd dump dnb cn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ steering switch to dump
+
+* up current, 4 units
+xmpup sp vp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ 200 uA at low overdrive for headroom
+xmpupc cp vcp sp vdd sg13_lv_pmos w=32u l=0.25u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ cascode
+xmpupsw out upb cp vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ steering switch
+xmpupd dump up cp vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ steering switch to dump
+
+* replica, one unit each side, switches on
+xmprep rsp vp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ quarter of the up source
+xmprepc rcp vcp rsp vdd sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ quarter cascode
+xmprepsw rep vss rcp vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ quarter switch, on
+xmnrepsw rep vdd rcn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ quarter switch, on
+xmnrepc rcn vcn rsn vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u $ quarter cascode
+xmnrep rsn i_ref vss vss sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u $ quarter of the down sink
+xcrep rep vss cap_cmim w=36.5u l=36.5u $ 2 pF, sets the equaliser crossover
+
+* equalise up and down at the output voltage
+xeqnin1 eqnd rep eqns vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ narrow N pair, high gate voltage keeps it saturated with vp low
+xeqnin2 vp out eqns vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ N pair
+xeqpld1 eqnd eqnd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair load
+xeqpld2 vp eqnd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair load
+xeqntail eqns i_ref vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 25 uA tail
+xeqpin1 eqpd rep eqps vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ P pair, works below 0.6 V
+xeqpin2 vp out eqps vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ P pair
+xeqnld1 eqpd eqpd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ P pair load
+xeqnld2 vp eqpd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ P pair load
+xeqptail eqps vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 25 uA tail
+
+xrzero vp vz vss rppd w=1u l=7.7u b=0 $ 2 kOhm zero for the equaliser loop
+xczero vz vdd cap_cmim w=51.6u l=51.6u $ 4 pF
+
+* hold dump at the output voltage
+xdbnin1 dbnd out dbns vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair, works above 0.6 V
+xdbnin2 dump dump dbns vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair
+xdbpld1 dbnd dbnd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair load
+xdbpld2 dump dbnd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair load
+xdbntail dbns i_ref vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 25 uA tail
+xdbpin1 dbpd out dbps vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ P pair, works below 0.6 V
+xdbpin2 dump dump dbps vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ P pair
+xdbnld1 dbpd dbpd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ P pair load
+xdbnld2 dump dbpd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ P pair load
+xdbptail dbps vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 25 uA tail
+
+xcdump dump vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, absorbs switching steps
+
+* disable
+xmnoff i_ref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pulls every sink gate down
+xmpoffb vpb cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ turns P tails off
+xmpoffu vp cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ turns the up source off
+.ends cp

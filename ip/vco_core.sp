@@ -1,0 +1,54 @@
+* complementary LC oscillator core
+.subckt vco_core outp outn vtune i_tail band0 band1 band2 vdd vss
+
+* tail mirror
+* The pairs leave the tail about 0.2 V in oscillation, where it runs below its
+* saturated current, so the ratio is 28 rather than 25.
+xmref i_tail i_tail vss vss sg13_lv_nmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ diode at 100 uA, long for matching and low flicker
+xmtail tail i_tail vss vss sg13_lv_nmos w=280u l=0.5u ng=112 as=53.95p ad=53.2p ps=328.2u pd=322.6u $ 28 fingers of the diode's, 2.3 mA at 0.2 V
+
+* cross-coupled pairs
+* Both pairs have about 10 mS at the balanced point. The NMOS runs at twice the
+* minimum length and the PMOS at 0.15 um, which brings their gate capacitances
+* within 15 % of each other (67 and 59 fF) while the g_m match within 6 %.
+xmn1 outp outn tail vss sg13_lv_nmos w=56u l=0.26u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u $ 9.5 mS at 1.0 mA, Cgs 67 fF
+xmn2 outn outp tail vss sg13_lv_nmos w=56u l=0.26u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u $ as xmn1
+xmp1 outp outn vdd vdd sg13_lv_pmos w=122u l=0.15u ng=60 as=23.79p ad=23.18p ps=149.5u pd=144.8u $ 10.1 mS at 1.0 mA, Cgs 59 fF
+xmp2 outn outp vdd vdd sg13_lv_pmos w=122u l=0.15u ng=60 as=23.79p ad=23.18p ps=149.5u pd=144.8u $ as xmp1
+
+* varactor bias taps
+xrd2 vdd vb2 vss rppd w=0.5u l=18u b=0 $ 9.4 kohm, vb2 at 5/6 VDD, 21 uA divider
+xrd1 vb2 vb1 vss rppd w=0.5u l=18u b=0 $ 9.4 kohm, vb1 at 2/3 VDD
+xrd0 vb1 vss vss rppd w=0.5u l=72u b=0 $ 37 kohm, bottom of the divider
+xcd2 vb2 vss cap_cmim w=10u l=10u $ 150 fF bias filter
+xcd1 vb1 vss cap_cmim w=10u l=10u $ 150 fF bias filter
+
+* varactor sections
+* Gates sit on vtune and the tied drain, source and well are AC-coupled to the tank
+* and biased from the divider. A rising vtune then lowers the capacitance, so K_vco
+* is positive for the pump, vtune carries only gate capacitance, and each section's
+* well bias sets where its steep part falls in the window (vtune near 0.45, 0.65
+* and 0.85 V with the swing spreading each one).
+xcc1p outp w1p cap_cmim w=15.6u l=15.6u $ 365 fF, 2.7x the varactor maximum
+xcc1n outn w1n cap_cmim w=15.6u l=15.6u $ as xcc1p
+xvar1p w1p vtune w1p w1p sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ 44 to 136 fF, three sections give 4.5 % fine range in band 7
+xvar1n w1n vtune w1n w1n sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ as xvar1p
+xrw1p w1p vb1 vss rppd w=0.5u l=40u b=0 $ 21 kohm, under 1 % of the tank loss
+xrw1n w1n vb1 vss rppd w=0.5u l=40u b=0 $ as xrw1p
+xcc2p outp w2p cap_cmim w=15.6u l=15.6u $ as xcc1p
+xcc2n outn w2n cap_cmim w=15.6u l=15.6u $ as xcc1p
+xvar2p w2p vtune w2p w2p sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ as xvar1p
+xvar2n w2n vtune w2n w2n sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ as xvar1p
+xrw2p w2p vb2 vss rppd w=0.5u l=40u b=0 $ as xrw1p
+xrw2n w2n vb2 vss rppd w=0.5u l=40u b=0 $ as xrw1p
+xcc3p outp w3p cap_cmim w=15.6u l=15.6u $ as xcc1p
+xcc3n outn w3n cap_cmim w=15.6u l=15.6u $ as xcc1p
+xvar3p w3p vtune w3p w3p sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ as xvar1p
+xvar3n w3n vtune w3n w3n sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ as xvar1p
+xrw3p w3p vdd vss rppd w=0.5u l=40u b=0 $ as xrw1p
+xrw3n w3n vdd vss rppd w=0.5u l=40u b=0 $ as xrw1p
+
+* band bank
+xbank outp outn band0 band1 band2 vdd vss cap_bank
+
+.ends vco_core

@@ -1,0 +1,1 @@
+"""KAHTI scripts, measurements and phase-domain model."""
