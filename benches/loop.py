@@ -102,10 +102,14 @@ class Bench:
             "* logic clock loads: one kit flop each",
             "xlog_load q_log qb_log clk_log vdd vdd vdd 0 sg13g2_dfrbp_1",
             "xmon_load q_mon qb_mon clk_mon vdd vdd vdd 0 sg13g2_dfrbp_1",
-            f".ic v(xdut.vtune)={vtune:.5f} v(xdut.cp_out)={vtune:.5f} v(xdut.xlpf.nz)={vtune:.5f}",
+            f".ic v(xdut.vtune)={vtune:.5f} v(xdut.cp_out)={vtune:.5f} v(xdut.xlpf.nz)={vtune:.5f} v(xdut.xcp.outf)={vtune:.5f}",
             f".ic v(xdut.vco_p)={0.5 * vdd + 0.1:.4f} v(xdut.vco_n)={0.5 * vdd - 0.1:.4f}",
             "* A TSPC flop has no DC state, so each one starts from a set internal node.",
             ".ic " + " ".join(f"v(xdut.{flop}.nc)=0" for flop in TSPC_FLOPS),
+            "* The PFD starts with UP set, so the first fb edge closes that pulse and every later",
+            "* ref edge leads its fb edge. Otherwise an early fb edge can leave the PFD pairing",
+            "* each fb edge with the next ref edge, 4.5 ns of lead in place of 0.5 ns of lag.",
+            f".ic v(xdut.xpfd.xffup.net5)={vdd} v(xdut.xpfd.xffup.net2)=0 v(xdut.xpfd.xffdn.net5)=0 v(xdut.xpfd.xffdn.net2)={vdd}",
         ]
 
     def preview(self, name, band, vtune, length=PREVIEW):

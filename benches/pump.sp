@@ -50,7 +50,7 @@ xcw_up_lo up_lo 0 cparasitic c=4f
 xcw_upb_lo upb_lo 0 cparasitic c=4f
 xcw_dn_lo dn_lo 0 cparasitic c=4f
 xcw_dnb_lo dnb_lo 0 cparasitic c=4f
-.ic v(in_lo)={vlo} v(cpo_lo)={vlo} v(xlpf_lo.nz)={vlo} v(vt_lo)={vlo}
+.ic v(in_lo)={vlo} v(cpo_lo)={vlo} v(xlpf_lo.nz)={vlo} v(vt_lo)={vlo} v(xcp_lo.outf)={vlo}
 .ic v(xpfd_lo.xffup.net5)=0 v(xpfd_lo.xffdn.net5)=0
 
 * copy mid: clocks from 50 ohm with 50 ps edges through kit inverters, staggered between copies
@@ -74,7 +74,7 @@ xcw_up_mid up_mid 0 cparasitic c=4f
 xcw_upb_mid upb_mid 0 cparasitic c=4f
 xcw_dn_mid dn_mid 0 cparasitic c=4f
 xcw_dnb_mid dnb_mid 0 cparasitic c=4f
-.ic v(in_mid)={vmid} v(cpo_mid)={vmid} v(xlpf_mid.nz)={vmid} v(vt_mid)={vmid}
+.ic v(in_mid)={vmid} v(cpo_mid)={vmid} v(xlpf_mid.nz)={vmid} v(vt_mid)={vmid} v(xcp_mid.outf)={vmid}
 .ic v(xpfd_mid.xffup.net5)=0 v(xpfd_mid.xffdn.net5)=0
 
 * copy hi: clocks from 50 ohm with 50 ps edges through kit inverters, staggered between copies
@@ -98,7 +98,7 @@ xcw_up_hi up_hi 0 cparasitic c=4f
 xcw_upb_hi upb_hi 0 cparasitic c=4f
 xcw_dn_hi dn_hi 0 cparasitic c=4f
 xcw_dnb_hi dnb_hi 0 cparasitic c=4f
-.ic v(in_hi)={vhi} v(cpo_hi)={vhi} v(xlpf_hi.nz)={vhi} v(vt_hi)={vhi}
+.ic v(in_hi)={vhi} v(cpo_hi)={vhi} v(xlpf_hi.nz)={vhi} v(vt_hi)={vhi} v(xcp_hi.outf)={vhi}
 .ic v(xpfd_hi.xffup.net5)=0 v(xpfd_hi.xffdn.net5)=0
 
 * The operating point can leave one flop set, which would pump for the first
@@ -131,11 +131,14 @@ xcpdnhi 0 vdd vdd 0 odnhi icp_dnhi vdd vdd 0 cp
 set wr_singlescale
 
 * measure the static currents at both window ends
-op
-let iup_lo_ua = -i(vsuplo) * 1e6
-let idn_lo_ua = i(vsdnlo) * 1e6
-let iup_hi_ua = -i(vsuphi) * 1e6
-let idn_hi_ua = i(vsdnhi) * 1e6
+* A short transient from the preset .ic stands in for op, which finds no solution
+* with the pump outputs of the three copies floating.
+tran 5p 2n 0 5p
+let last = length(time) - 1
+let iup_lo_ua = -i(vsuplo)[last] * 1e6
+let idn_lo_ua = i(vsdnlo)[last] * 1e6
+let iup_hi_ua = -i(vsuphi)[last] * 1e6
+let idn_hi_ua = i(vsdnhi)[last] * 1e6
 print iup_lo_ua idn_lo_ua iup_hi_ua idn_hi_ua
 wrdata static.txt iup_lo_ua idn_lo_ua iup_hi_ua idn_hi_ua
 

@@ -69,6 +69,12 @@ def main():
     steps_pct = 100 * tuning.band_steps(curves, v_mid) / middles[1:]
     for band, (vtune, frequency) in enumerate(curves):
         figure(f"fine_b{band}_pct", tuning.fine_range_pct(vtune, frequency, v_mid))
+
+    # The search, its residual and the lock range assume that every higher band runs lower.
+    if np.any(steps_pct <= 0):
+        print("vco_post: the bands do not fall in code order, so the residual, lock range, "
+              "K_vco and preset figures are not computed", flush=True)
+        return
     figure("step_min_pct", steps_pct.min())
     figure("step_max_pct", steps_pct.max())
     residual = tuning.residual_pct(steps_pct.max())

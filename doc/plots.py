@@ -24,10 +24,12 @@ def lock(run, output):
     fb_edges = crossings(*waves["v(xdut.fb)"], level, "rise")
     edge_times, errors = lockmeas.phase_errors(ref_edges, fb_edges)
 
-    # vtune and phase error
+    # vtune over each reference period, and phase error
+    vtune = [lockmeas.window_mean(time, waves["v(xdut.vtune)"][1], start, stop)
+             for start, stop in zip(ref_edges[:-1], ref_edges[1:])]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
-    top.plot(time * 1e9, waves["v(xdut.vtune)"][1], lw=0.8)
-    top.set_ylabel("vtune (V)")
+    top.plot(ref_edges[1:] * 1e9, vtune, lw=0.8)
+    top.set_ylabel("vtune, cycle mean (V)")
     bottom.plot(edge_times * 1e9, errors * 1e12, ".", ms=2)
     bottom.axhline(50, color="grey", lw=0.5)
     bottom.axhline(-50, color="grey", lw=0.5)

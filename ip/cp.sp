@@ -18,35 +18,40 @@ xmncn vcn vcn vss vss sg13_lv_nmos w=0.8u l=0.5u ng=1 ad=0.272p as=0.272p pd=2.2
 xmncp vcp i_ref vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 25 uA for vcp
 xmpcp vcp vcp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ narrow diode sets the source drain near 0.15 V
 
-* down current, 4 units
-xmndn sn i_ref vss vss sg13_lv_nmos w=40u l=1u ng=16 ad=6.8p as=7.65p pd=45.44u ps=51.12u $ 200 uA, 4x the input unit
-xmndnc cn vcn sn vss sg13_lv_nmos w=40u l=0.25u ng=16 ad=6.8p as=7.65p pd=45.44u ps=51.12u $ cascode
-xmndnsw out dn cn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ steering switch, about 30 mV on
+* down current, 3 units
+xmndn sn i_ref vss vss sg13_lv_nmos w=30u l=1u ng=12 ad=5.1p as=5.95p pd=34.08u ps=39.76u $ 150 uA, 3x the input unit for the measured K_vco
+xmndnc cn vcn sn vss sg13_lv_nmos w=30u l=0.25u ng=12 ad=5.1p as=5.95p pd=34.08u ps=39.76u $ cascode
+xmndnsw dno dn cn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ steering switch, about 30 mV on
 xmndnd dump dnb cn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ steering switch to dump
 
-* up current, 4 units
-xmpup sp vp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ 200 uA at low overdrive for headroom
-xmpupc cp vcp sp vdd sg13_lv_pmos w=32u l=0.25u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ cascode
-xmpupsw out upb cp vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ steering switch
+* up current, 3 units
+xmpup sp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=5.44p pd=26.04u ps=34.72u $ 150 uA at low overdrive for headroom
+xmpupc cp vcp sp vdd sg13_lv_pmos w=24u l=0.25u ng=6 ad=4.08p as=5.44p pd=26.04u ps=34.72u $ cascode
+xmpupsw upo upb cp vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ steering switch
 xmpupd dump up cp vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ steering switch to dump
 
 * replica, one unit each side, switches on
-xmprep rsp vp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ quarter of the up source
-xmprepc rcp vcp rsp vdd sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ quarter cascode
-xmprepsw rep vss rcp vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ quarter switch, on
-xmnrepsw rep vdd rcn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ quarter switch, on
-xmnrepc rcn vcn rsn vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u $ quarter cascode
-xmnrep rsn i_ref vss vss sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u $ quarter of the down sink
+xmprep rsp vp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ one unit of the up source
+xmprepc rcp vcp rsp vdd sg13_lv_pmos w=8u l=0.25u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ one unit cascode
+xmprepsw rep vss rcp vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ one unit switch, on
+xmnrepsw rep vdd rcn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ one unit switch, on
+xmnrepc rcn vcn rsn vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u $ one unit cascode
+xmnrep rsn i_ref vss vss sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u $ one unit of the down sink
 xcrep rep vss cap_cmim w=36.5u l=36.5u $ 2 pF, sets the equaliser crossover
 
 * equalise up and down at the output voltage
+* The equaliser sees the output through a 50 ns low-pass, so the pump pulses on out
+* do not reach vp. Without it the equaliser slewed and swung the up current by tens
+* of percent while the loop settled.
+xrof out outf vss rppd w=0.5u l=96u b=0 $ 50 kOhm
+xcof outf vss cap_cmim w=26u l=26u $ 1 pF
 xeqnin1 eqnd rep eqns vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ narrow N pair, high gate voltage keeps it saturated with vp low
-xeqnin2 vp out eqns vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ N pair
+xeqnin2 vp outf eqns vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ N pair
 xeqpld1 eqnd eqnd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair load
 xeqpld2 vp eqnd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair load
 xeqntail eqns i_ref vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 25 uA tail
 xeqpin1 eqpd rep eqps vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ P pair, works below 0.6 V
-xeqpin2 vp out eqps vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ P pair
+xeqpin2 vp outf eqps vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ P pair
 xeqnld1 eqpd eqpd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ P pair load
 xeqnld2 vp eqpd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ P pair load
 xeqptail eqps vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 25 uA tail
@@ -69,7 +74,8 @@ xdbptail dbps vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.6
 xcdump dump vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, absorbs switching steps
 
 * disable
-xmnoff i_ref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pulls every sink gate down
-xmpoffb vpb cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ turns P tails off
-xmpoffu vp cp_en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ turns the up source off
+* cp_en opens the output path only, so the sources and the equaliser stay settled
+* and the first pulse after enable already has the full, matched current.
+xmpen out enb upo vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ as the up switch, 20 mV on
+xmnen out cp_en dno vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ as the down switch
 .ends cp

@@ -121,10 +121,13 @@ def test_gap_between_bands_is_negative():
     assert tuning.overlap_pct(curves, V_MID) == pytest.approx(100 * (270 - 400) / 400, rel=1e-6)
 
 
-def test_bands_in_the_wrong_order_fail():
+def test_bands_in_the_wrong_order_give_a_negative_overlap():
     curves = [line(6.2e9, 450e6), line(6.4e9, 450e6)]
+    assert tuning.overlap_pct(curves, V_MID) == pytest.approx(100 * (6.535e9 - 6.065e9) / -200e6, rel=1e-6)
+    reordered = [line(6.5e9, 450e6), line(6.39e9, 450e6), line(6.45e9, 450e6)]
+    assert tuning.overlap_pct(reordered, V_MID) < 0
     with pytest.raises(tuning.TuningError):
-        tuning.overlap_pct(curves, V_MID)
+        tuning.overlap_pct([line(6.4e9, 450e6), line(6.4e9, 450e6)], V_MID)
 
 
 def test_garbled_curves_fail():

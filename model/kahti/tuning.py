@@ -94,24 +94,25 @@ def fine_range_pct(vtune, frequency, v_mid):
 def band_steps(curves, v_mid):
     """Steps (Hz) between the mid-window frequencies of adjacent bands.
 
-    `curves` is a list of (vtune, frequency) in band order; every higher band must
-    run lower, so each step is positive.
+    `curves` is a list of (vtune, frequency) in band order. Every higher band should
+    run lower, so each step should be positive; a band that runs above the one before
+    it gives a negative step.
     """
     if len(curves) < 2:
         raise TuningError("band steps need two or more bands")
     middles = [frequency_at(v, f, v_mid) for v, f in curves]
-    steps = [middles[index] - middles[index + 1] for index in range(len(middles) - 1)]
-    for index, step in enumerate(steps):
-        if step <= 0:
-            raise TuningError(f"band {index + 1} does not run below band {index}")
-    return np.array(steps)
+    steps = np.array([middles[index] - middles[index + 1] for index in range(len(middles) - 1)])
+    if np.any(steps == 0):
+        raise TuningError("two adjacent bands share one mid-window frequency")
+    return steps
 
 
 def overlap_pct(curves, v_mid):
     """Smallest overlap of adjacent bands, in % of their band step.
 
     The overlap of bands k and k + 1 is the top of band k + 1 less the bottom of
-    band k; a gap between them gives a negative figure.
+    band k; a gap between them gives a negative figure. A band that runs above the
+    one before it has a negative step, so its share is negative too.
     """
     steps = band_steps(curves, v_mid)
     shares = []

@@ -19,3 +19,6 @@ The oscillator's gain is 20 % to 60 % above the plan's 450 MHz/V, so the loop ga
 high and the bandwidth lands near 5.5 MHz, outside 4 MHz +- 30 %. Restoring the product needs
 I_cp near 145 uA at typ (a x3 pump mirror gives 150 uA) or a lower K_vco. The reference spur
 keeps more than 10 dB of margin either way.
+
+The pump now has three units in place of four, 150 µA at typ, so I_cp·R is about 1.4 V and the
+product with the measured K_vco is close to the plan's 1.88 V at 450 MHz/V.
