@@ -29,6 +29,8 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -27,8 +27,10 @@ Findings of the first review
      - Fine range of at least 4 % over a window centred on v_mid at every corner, K_vco of
        450 MHz/V bounded over the reachable lock range, loop re-derived (I_cp·R = 1.88 V).
      - The ``vco`` bench prints each band's fine range, the residual the search allows and
-       K_vco over the lock range at typ, slow and fast. The model's cold start with the target
-       on a band boundary comes with the model (pending).
+       K_vco over the lock range at typ, slow and fast. The fine range is at least 4.52 % in
+       every band against a residual of at most 1.36 % (slow). K_vco over the lock range is 520
+       to 722 MHz/V, above the plan's 450 MHz/V ±20 %, so the pump was lowered to 150 µA. The
+       model's cold start with the target on a band boundary comes with the model (pending).
    * - 2
      - The lock test sampled clk_mon on clk_log edges that can coincide with clk_mon edges, so
        the pattern broke at random and lock never came.
@@ -43,7 +45,8 @@ Findings of the first review
      - Window 0.3 V to VDD − 0.3 V, replica OTA equalising UP and DN at the output voltage,
        rail-to-rail dump buffer, reset pulse of at most 150 ps.
      - The ``pump`` bench prints UP and DN at both window ends and the spur at the worse of
-       them, at typ, slow and fast.
+       them, at typ, slow and fast. UP and DN agree within 2.6 % (slow) and the worst spur is
+       −54.2 dBc (fast).
    * - 4
      - A reference lost just after a toggle is flagged after about 8 clk_mon cycles, 165 to
        175 ns with the VCO 3 % slow.
@@ -78,13 +81,15 @@ Findings of the first review
        differential peak.
      - minor
      - Tail of 2.5 mA, amplitude budget of 0.7 V at slow, dividers and buffer sized for it.
-     - The ``vco`` bench prints the amplitude at typ, slow and fast.
+     - The ``vco`` bench prints the amplitude at typ, slow and fast: 0.78 V differential peak
+       at slow.
    * - 9
      - CI near 30 to 40 minutes when the loop bench re-measured every block.
      - minor
      - The loop bench measures only K_vco, I_cp and the divider delay, then runs 0.7 µs.
-     - The loop bench prints the cost of a step from its 20 ns runs. The CI time of each
-       landing is recorded in its closing note.
+     - The loop bench prints the cost of a step from its 20 ns run (6.2 ms at typ, about 25
+       minutes a corner for the 0.7 µs settling run). A whole CI run took 40 minutes on 8
+       cores.
 
 Cases of the second review
 --------------------------
@@ -103,8 +108,11 @@ Cases of the second review
        and the MOS capacitance lower the frequency, and nothing searches the band again, so
        vtune can leave the window.
      - serious
-     - To be settled by the ``vco_drift`` bench below.
-     - ``vco_drift`` bench (see the results table in the README).
+     - None needed. The fine range was sized to at least 4.5 % in every band, which leaves
+       138 mV of the window at slow after the band is kept from one temperature end to the
+       other (235 mV at typ, 205 mV at fast).
+     - ``vco_drift`` bench and the project's row ``drift_headroom`` (at least 0 mV) at typ,
+       slow and fast.
    * - 11
      - With the pump dead or vtune pinned, a 0.15 % error slips a reference cycle every 3.3 µs,
        yet each window counts 64 or 65 and one of the two sampling edges keeps its pattern.

@@ -33,22 +33,24 @@ xlog ref_pfd clk_log clk_logb vdd vss tspc_div2
 xbuf vco_p vco_n outp outn i_buf vdd vss outbuf
 
 * estimated wire loads
-xcw_vco_p vco_p vss cparasitic c=12f
-xcw_vco_n vco_n vss cparasitic c=12f
-xcw_vtune vtune vss cparasitic c=8f
-xcw_cp_out cp_out vss cparasitic c=6f
+* About 0.2 fF per um of route over the substrate, from the block placement planned
+* around the coil. They go when the blocks are drawn and extracted.
+xcw_vco_p vco_p vss cparasitic c=12f $ 60 um to the divider and the buffer
+xcw_vco_n vco_n vss cparasitic c=12f $ as vco_p
+xcw_vtune vtune vss cparasitic c=8f $ 40 um from the filter to the varactors
+xcw_cp_out cp_out vss cparasitic c=6f $ 30 um from the pump to the filter
 xcw_div1_p div1_p vss cparasitic c=5f
 xcw_div1_n div1_n vss cparasitic c=5f
 xcw_div2_p div2_p vss cparasitic c=5f
 xcw_div2_n div2_n vss cparasitic c=5f
 xcw_clk1g6 clk1g6 vss cparasitic c=4f
-xcw_fb fb vss cparasitic c=10f
-xcw_ref_pfd ref_pfd vss cparasitic c=10f
+xcw_fb fb vss cparasitic c=10f $ 50 um from the divider to the PFD
+xcw_ref_pfd ref_pfd vss cparasitic c=10f $ 50 um from the input to the PFD
 xcw_up up vss cparasitic c=4f
 xcw_dn dn vss cparasitic c=4f
 xcw_upb upb vss cparasitic c=4f
 xcw_dnb dnb vss cparasitic c=4f
-xcw_clk_mon clk_mon vss cparasitic c=15f
-xcw_clk_log clk_log vss cparasitic c=15f
-xcw_v_mid v_mid vss cparasitic c=10f
+xcw_clk_mon clk_mon vss cparasitic c=15f $ 75 um to the logic
+xcw_clk_log clk_log vss cparasitic c=15f $ 75 um to the logic
+xcw_v_mid v_mid vss cparasitic c=10f $ 50 um from the bias to the filter
 .ends pll

@@ -1,5 +1,7 @@
 """Waveform files and threshold crossings."""
 
+import os
+
 import numpy as np
 
 
@@ -14,6 +16,8 @@ def read_wrdata(path, names=None):
     writes a single time column instead; both layouts are accepted. `names` labels the
     vectors in the order they were written; without it they are numbered from 0.
     """
+    if os.path.isfile(path) and os.path.getsize(path) == 0:
+        raise WaveformError(f"{path}: empty file")
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
