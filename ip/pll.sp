@@ -39,17 +39,17 @@ xcw_vco_p vco_p vss cparasitic c=12f $ 60 um to the divider and the buffer
 xcw_vco_n vco_n vss cparasitic c=12f $ as vco_p
 xcw_vtune vtune vss cparasitic c=8f $ 40 um from the filter to the varactors
 xcw_cp_out cp_out vss cparasitic c=6f $ 30 um from the pump to the filter
-xcw_div1_p div1_p vss cparasitic c=5f
-xcw_div1_n div1_n vss cparasitic c=5f
-xcw_div2_p div2_p vss cparasitic c=5f
-xcw_div2_n div2_n vss cparasitic c=5f
-xcw_clk1g6 clk1g6 vss cparasitic c=4f
+xcw_div1_p div1_p vss cparasitic c=5f $ 25 um between the CML stages
+xcw_div1_n div1_n vss cparasitic c=5f $ 25 um between the CML stages
+xcw_div2_p div2_p vss cparasitic c=5f $ 25 um between the CML stages
+xcw_div2_n div2_n vss cparasitic c=5f $ 25 um between the CML stages
+xcw_clk1g6 clk1g6 vss cparasitic c=4f $ 20 um into the first TSPC flop
 xcw_fb fb vss cparasitic c=10f $ 50 um from the divider to the PFD
 xcw_ref_pfd ref_pfd vss cparasitic c=10f $ 50 um from the input to the PFD
-xcw_up up vss cparasitic c=4f
-xcw_dn dn vss cparasitic c=4f
-xcw_upb upb vss cparasitic c=4f
-xcw_dnb dnb vss cparasitic c=4f
+xcw_up up vss cparasitic c=4f $ 20 um from the PFD to the pump
+xcw_dn dn vss cparasitic c=4f $ 20 um from the PFD to the pump
+xcw_upb upb vss cparasitic c=4f $ 20 um from the PFD to the pump
+xcw_dnb dnb vss cparasitic c=4f $ 20 um from the PFD to the pump
 xcw_clk_mon clk_mon vss cparasitic c=15f $ 75 um to the logic
 xcw_clk_log clk_log vss cparasitic c=15f $ 75 um to the logic
 xcw_v_mid v_mid vss cparasitic c=10f $ 50 um from the bias to the filter

@@ -29,3 +29,10 @@ fault and not the filter.
 The pump current was lowered from 200 to 150 µA (three units in place of four) in the same
 change, because the oscillator's gain is about 620 MHz/V at the lock point rather than the
 planned 450 MHz/V.
+
+## Pump bench operating point
+
+With the new enable path and the equaliser's filter, the pump bench's `op` found no solution,
+because the outputs of its three near-lock copies float at DC. The bench now takes the static UP and
+DN currents at the end of a 2 ns transient that starts from its preset `.ic`, which also presets the
+new filter node.
