@@ -1,0 +1,28 @@
+# Stuck band bits that still lock
+
+## What failed
+
+A band bit stuck at either value was meant to be flagged by 27.5 µs. On the typical plant no
+single stuck bit is flagged. Each of the six faults (bits 0 to 2, stuck at 0 and at 1) locked at
+20.34 to 20.37 µs, on bank bands 1 to 4 with vtune between 0.29 and 0.77 V (one run of the six
+faults in turn on the typ plant of the logic bench, outside the configuration, model).
+
+## Cause
+
+The search cannot see the bank, only the frequency. A bit stuck at 1 that the search clears
+leaves the following trials slow, so they clear too and the bank ends on the stuck code. A bit
+stuck at 0 that the search sets leaves the following trials fast, so they are kept. Either way
+the bank ends one to four steps from the right band. The plant's pump reaches 0.05 to 1.15 V,
+which is ±5.3 % of frequency at 616 MHz/V, so the loop still locks from up to three steps away.
+The VCO's gain falls outside the 0.3 to 0.9 V window, so the real reach is smaller than the
+model's, but it still spans one band step and more.
+
+## Fix
+
+None in the logic. No count the search takes tells a stuck bit apart from a healthy bank, so the
+fault is flagged through cal_fail only when the band it leaves cannot reach 6.4 GHz. The logic
+bench shows that case for bit 2 at both values, with the VCO 4.5 % slow (band 0 needed, the bank
+stays at 4 or above) and 6.5 % fast (band 7 needed, the bank stays at 3 or below). cal_fail came
+27.6 µs after en in both. A fault that still locks leaves vtune far from mid-tune. With bit 1
+stuck at 0, vtune sits at 0.29 V, outside the 0.3 V window edge, so the temperature drift that
+the vco_drift bench allows for is no longer covered.
