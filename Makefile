@@ -6,29 +6,60 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/kahti.sim
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all loop tuning plots test unit signoff behavioural crossings clean
+.PHONY: all deps loop tuning noise plots logic model noise-corners crossings test unit signoff behavioural clean
 
 all: loop
 
+# install the Python packages the scripts and tests import
+DEPS := build/deps.stamp
+deps: $(DEPS)
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
 # simulate the loop at typical and plot the lock transient
-loop:
+loop: $(DEPS)
 	$(SIGNOFF) sim signoff/kahti.toml loop --corner typ
 	$(PYTHON) doc/plots.py lock $(SIM).loop/spec/loop/typ doc/lock_transient.png
 
 # simulate the bands at typical and plot the tuning curves
-tuning:
+tuning: $(DEPS)
 	$(SIGNOFF) sim signoff/kahti.toml vco --corner typ
 	$(PYTHON) doc/plots.py tuning $(SIM).vco/spec/vco/typ doc/tuning_curves.png
 
-plots: loop tuning
+# simulate the model at typical and plot its phase noise by source (estimated)
+noise: $(DEPS)
+	$(SIGNOFF) sim signoff/kahti.toml model --corner typ
+	$(PYTHON) doc/plots.py noise $(SIM).model/spec/model/typ doc/phase_noise.png
+
+plots: loop tuning noise
+
+# the logic bench alone (cocotb on Icarus around the phase-domain model)
+logic: $(DEPS)
+	$(SIGNOFF) sim signoff/kahti.toml logic
+
+# the model bench at every corner
+model: $(DEPS)
+	for corner in typ slow fast; do $(SIGNOFF) sim signoff/kahti.toml model --corner $$corner || exit 1; done
+
+# the noise parts that CI runs only where a row judges them: pn and the model's jitter at every corner
+noise-corners: $(DEPS)
+	for corner in typ slow fast; do \
+	  KAHTI_NOISE_CORNERS=all $(SIGNOFF) sim signoff/kahti.toml pn --corner $$corner || exit 1; \
+	  KAHTI_NOISE_CORNERS=all $(SIGNOFF) sim signoff/kahti.toml model --corner $$corner || exit 1; \
+	done
+
+# each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
+crossings: $(DEPS)
+	$(PYTHON) crossings/run.py
 
 # what CI runs
 test: unit signoff
 
-unit:
+unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(DEPS)
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \

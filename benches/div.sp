@@ -20,11 +20,15 @@ vfb vdd_fb 0 {vdd}
 vmon vdd_mon 0 {vdd}
 vlog vdd_log 0 {vdd}
 
-* bias pins at their contract currents
+* bias block on its own supply, en tied high through the logic's output resistance
 vib vdd_bias 0 {vdd}
-ib1 vdd_bias i_cml1 dc 100u
-ib2 vdd_bias i_cml2 dc 50u
-ib3 vdd_bias i_c2c dc 50u
+xren vdd_bias en 0 rppd w=2u l=1.5u b=0
+xbias en i_cp i_vco i_cml1 i_cml2 i_c2c i_buf v_mid vdd_bias 0 bias
+
+* input devices of the blocks left out: pump (without its cascode), oscillator tail, buffer
+xcp_in i_cp i_cp 0 0 sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u
+xvco_in i_vco i_vco 0 0 sg13_lv_nmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
+xbuf_in i_buf i_buf 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * chain
 xd1 vp vn d1p d1n i_cml1 vdd_d1 0 cml_div2 scale=1
@@ -33,7 +37,7 @@ xc2c d2p d2n c16 i_c2c vdd_c2c 0 cml2cmos
 xt1 c16 t1 t1b vdd_fb 0 tspc_div2
 xt2 t1 t2 t2b vdd_fb 0 tspc_div2
 xt3 t2 fb fbb vdd_fb 0 tspc_div2
-xt4 fb m1 m1b vdd_mon 0 tspc_div2
+xt4 fbb m1 m1b vdd_mon 0 tspc_div2
 xt5 m1 clk_mon clk_monb vdd_mon 0 tspc_div2
 xt6 ref clk_log clk_logb vdd_log 0 tspc_div2
 
@@ -65,8 +69,9 @@ cw_log clk_log 0 10f
 .ic v(xt1.nc)=0 v(xt2.nc)=0 v(xt3.nc)=0 v(xt4.nc)=0 v(xt5.nc)=0 v(xt6.nc)=0
 .control
 * run the chain at 6.4 GHz
+save all @n.xbias.xmpcml1.nsg13_lv_pmos[ids] @n.xbias.xmpcml2.nsg13_lv_pmos[ids] @n.xbias.xmpc2c.nsg13_lv_pmos[ids]
 tran 3p 80n 0 3p
-wrdata div_main.txt v(vp,vn) v(d1p,d1n) v(d2p,d2n) v(c16) v(t1) v(t2) v(fb) v(m1) v(clk_mon) i(vd1) i(vd2) i(vc2c) i(vfb) i(vmon) i(vib) v(ref) v(clk_log) i(vlog)
+wrdata div_main.txt v(vp,vn) v(d1p,d1n) v(d2p,d2n) v(c16) v(t1) v(t2) v(fb) v(m1) v(clk_mon) i(vd1) i(vd2) i(vc2c) i(vfb) i(vmon) i(vib) v(ref) v(clk_log) i(vlog) @n.xbias.xmpcml1.nsg13_lv_pmos[ids] @n.xbias.xmpcml2.nsg13_lv_pmos[ids] @n.xbias.xmpc2c.nsg13_lv_pmos[ids]
 destroy all
 
 * check the ends of the VCO range

@@ -10,7 +10,9 @@ from kahti.divider import (DividerError, check_ratio, cycle_ratio, duty, edge_fr
 from kahti.waves import WaveformError, read_wrdata
 
 MAIN = ["vin", "d1", "d2", "c16", "t1", "t2", "fb", "m1", "clk_mon",
-        "i_d1", "i_d2", "i_c2c", "i_fb", "i_mon", "i_bias", "ref", "clk_log", "i_log"]
+        "i_d1", "i_d2", "i_c2c", "i_fb", "i_mon", "i_bias", "ref", "clk_log", "i_log",
+        "pin_cml1", "pin_cml2", "pin_c2c"]
+PINS = ["pin_cml1", "pin_cml2", "pin_c2c"]
 RANGE = ["vin", "d1", "d2", "c16", "t1", "t2", "fb"]
 LEVELS = ["0.6", "0.25", "0.18", "0.12", "0.08", "0.05", "0.035", "0.025"]
 RANGE_ENDS = ["5.9e9", "6.95e9"]
@@ -23,7 +25,7 @@ STAGES = [
     ("t1", "c16", 2, "rise"),
     ("t2", "t1", 2, "rise"),
     ("fb", "t2", 2, "rise"),
-    ("m1", "fb", 2, "rise"),
+    ("m1", "fb", 2, "fall"),
     ("clk_mon", "m1", 2, "rise"),
 ]
 DIFFERENTIAL = {"vin", "d1", "d2"}
@@ -121,11 +123,22 @@ def main():
     # supply power of each block over whole fb cycles
     total = 0.0
     for name, label in [("i_d1", "div1"), ("i_d2", "div2"), ("i_c2c", "c2c"), ("i_fb", "tspc8"),
-                        ("i_mon", "tspc4"), ("i_log", "tspc_ref"), ("i_bias", "bias_pins")]:
+                        ("i_mon", "tspc4"), ("i_log", "tspc_ref")]:
         power = mean_power(waves, name, vdd, start, stop)
         total += power
         print(f"p_{label}_mw = {power * 1e3:.3f}")
+
+    # the chain's pin currents from the bias block's mirrors, and the bias block whole
+    pins = 0.0
+    for name in PINS:
+        time, current = waves[name]
+        power = mean_power({name: (time, -np.abs(current))}, name, vdd, start, stop)
+        pins += power
+        print(f"i_{name.removeprefix('pin_')}_ua = {1e6 * power / vdd:.2f}")
+    total += pins
+    print(f"p_bias_pins_mw = {pins * 1e3:.3f}")
     print(f"p_chain_mw = {total * 1e3:.3f}")
+    print(f"p_bias_mw = {mean_power(waves, 'i_bias', vdd, start, stop) * 1e3:.3f}")
 
     # check both ends of the VCO range
     for end_frequency in RANGE_ENDS:

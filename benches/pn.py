@@ -4,8 +4,10 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -35,31 +37,58 @@ def log(message):
     print(f"pn: {message}", flush=True)
 
 
+@dataclass(frozen=True)
+class Measurement:
+    """What one run of the bench finds. Its phase noise figures are estimates."""
+
+    frequency: float
+    amplitude: float
+    node_capacitance: float
+    gamma_rms: float
+    c0: float
+    c0_fast: float
+    c0_dc: float
+    slow_tau: float
+    phase_noise: isf.PhaseNoise
+    baseband_dbc: float
+
+
 class Bench:
-    def __init__(self):
+    def __init__(self, folder=None, header=None, netlist=None, vdd=None, corner=None):
         try:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.folder = Path(folder if folder is not None else os.environ["SIGNOFF_DIR"])
+            self.header = header if header is not None else os.environ["SIGNOFF_HEADER"]
+            self.netlist = netlist if netlist is not None else os.environ["SIGNOFF_NETLIST"]
+            self.vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise SystemExit(f"pn: {missing} is not set; run the bench through signoff")
-        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+        self.corner = corner if corner is not None else os.environ.get("SIGNOFF_CORNER", "?")
         self.cells = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(self.netlist).read_text()))
         if "vco_core" not in self.cells:
             raise SystemExit("pn: the netlist holds no vco_core")
         self.step = 1 / F_NOMINAL / STEPS_PER_CYCLE
+        self.cpu = 0.0
 
     def circuit(self):
         """Supplies, bias, the core with its coil and the loads it drives in the loop."""
         vdd = self.vdd
         bits = [(BAND >> bit) & 1 for bit in range(3)]
+        if "bias" not in self.cells:
+            raise SystemExit("pn: the netlist holds no bias block")
         lines = [
             f"vdd vdd 0 {vdd}",
             f"vtune vtune 0 {vdd / 2}",
             *[f"vband{bit} band{bit} 0 {vdd * value}" for bit, value in enumerate(bits)],
-            "itail vdd i_vco dc 100u",
-            "xvco outp outn vtune i_vco band0 band1 band2 vdd 0 vco_core",
+            "* bias, en tied high through the logic's output resistance",
+            "xren vdd en 0 rppd w=2u l=1.5u b=0",
+            "xbias en i_cp i_vco i_cml1 i_cml2 i_c2c i_buf v_mid vdd 0 bias",
+            "* input devices of the blocks left out: pump (without its cascode), second divider, converter",
+            "xcp_in i_cp i_cp 0 0 sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u",
+            "xdiv2_in i_cml2 i_cml2 0 0 sg13_lv_nmos w=2.5u l=0.2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u",
+            "xc2c_in i_c2c i_c2c 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+            "* hold low through the logic's output resistance, so the operating point settles the tail filter",
+            "xrhold hold 0 0 rppd w=2u l=1.5u b=0",
+            "xvco outp outn vtune i_vco band0 band1 band2 hold vdd 0 vco_core",
             "xcoil outp outn ct vdd 0 coil",
             "xwire_p outp 0 cparasitic c=12f",
             "xwire_n outn 0 cparasitic c=12f",
@@ -68,17 +97,19 @@ class Bench:
         # add the divider and buffer inputs, each with its own estimated load
         if "cml_div2" in self.cells:
             lines += [
-                "idiv vdd i_div dc 100u",
-                "xdiv outp outn div_p div_n i_div vdd 0 cml_div2",
+                "xdiv outp outn div_p div_n i_cml1 vdd 0 cml_div2",
                 "* second divider input and wire",
                 "xdiv_load_p div_p 0 cparasitic c=25f",
                 "xdiv_load_n div_n 0 cparasitic c=25f",
             ]
         else:
-            lines += ["xdiv_in_p outp 0 cap_cmim w=4u l=4u", "xdiv_in_n outn 0 cap_cmim w=4u l=4u"]
+            lines += [
+                "xdiv_in_p outp 0 cap_cmim w=4u l=4u",
+                "xdiv_in_n outn 0 cap_cmim w=4u l=4u",
+                "xdiv1_in i_cml1 i_cml1 0 0 sg13_lv_nmos w=5u l=0.2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u",
+            ]
         if "outbuf" in self.cells:
             lines += [
-                "ibuf vdd i_buf dc 100u",
                 "xbuf outp outn buf_p buf_n i_buf vdd 0 outbuf",
                 "* serializer input: gate and wire on each side",
                 "xload_gate_p buf_p 0 cap_cmim w=7.3u l=7.3u",
@@ -87,7 +118,11 @@ class Bench:
                 "xload_wire_n buf_n 0 cparasitic c=40f",
             ]
         else:
-            lines += ["xbuf_in_p outp 0 cap_cmim w=4u l=4u", "xbuf_in_n outn 0 cap_cmim w=4u l=4u"]
+            lines += [
+                "xbuf_in_p outp 0 cap_cmim w=4u l=4u",
+                "xbuf_in_n outn 0 cap_cmim w=4u l=4u",
+                "xbuf_tail_in i_buf i_buf 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u",
+            ]
         return lines
 
     def ngspice(self, name, body, control):
@@ -106,7 +141,12 @@ class Bench:
         ]
         deck.write_text("\n".join(lines) + "\n")
         log(f"running {name}")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.cpu += cpu
+        log(f"{name} took {cpu:.0f} s of CPU")
         text = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(text)
         if done.returncode != 0 or re.search(r"(?m)^\s*(Error|.*Timestep too small|.*simulation\(s\) aborted)", text):
@@ -151,7 +191,8 @@ class Bench:
                     ]
         return isf.read_noise_log(self.ngspice("noise", body, control), len(bias))
 
-    def run(self):
+    def measure(self):
+        """Run the kicks and the bias-point .noise, and return the estimate without printing figures."""
         log(f"corner {self.corner}, band {BAND}, vtune {self.vdd / 2:.3f} V")
 
         # run the unkicked reference
@@ -208,7 +249,7 @@ class Bench:
         bias = list(zip(np.interp(moments, time, outp), np.interp(moments, time, outn)))
         blocks = self.noise(bias)
         white, flicker, names = self.sources(blocks, len(bias))
-        estimate = isf.cyclostationary(series, bias_phases, white, flicker, q_max, OFFSET)
+        carrier_band = isf.cyclostationary(series, bias_phases, white, flicker, q_max, OFFSET)
 
         # rank the flicker sources by their share of the 1/f^3 part
         gamma_p, gamma_n = series(bias_phases), series(bias_phases + math.pi)
@@ -216,21 +257,41 @@ class Bench:
         for share, name in sorted(zip(shares, names), reverse=True)[:4]:
             log(f"flicker source {name}: {100 * share / sum(shares):.0f} % of the 1/f^3 part")
 
+        # add the thermal noise at the offset that reaches the phase through c0
+        parts = baseband_parts(blocks, len(bias))
+        excess = baseband_excess(series, bias_phases, [part for _, part in parts])
+        estimate = with_baseband(carrier_band, sum(excess), q_max)
+        log(f"white part {carrier_band.white_dbc:.2f} dBc/Hz from the carrier band, {estimate.white_dbc:.2f} with the "
+            f"thermal noise at the offset; 1/f^3 corner {carrier_band.corner / 1e3:.0f} kHz against the first")
+        for share, (name, _) in sorted(zip(excess, parts), key=lambda pair: pair[0], reverse=True)[:4]:
+            if share > 0:
+                log(f"offset source {name}: {100 * share / sum(excess):.0f} % of the thermal part at the offset")
+
+        return Measurement(self.frequency, amplitude, node_capacitance, series.rms, series.c0, fast_series.c0, c0_dc,
+                           response.taus[0], estimate, dbc(sum(excess), q_max, OFFSET))
+
+    def run(self):
+        found = self.measure()
+        estimate = found.phase_noise
+
         # print the figures, all estimated
-        print(f"freq_ghz = {self.frequency / 1e9:.4f}")
-        print(f"amp_diff_mv = {amplitude * 1e3:.1f}")
-        print(f"c_node_ff = {node_capacitance * 1e15:.1f}")
-        print(f"gamma_rms = {series.rms:.4f}")
-        print(f"c0 = {series.c0:.4f}")
-        print(f"c0_fast = {fast_series.c0:.4f}")
-        print(f"c0_dc = {c0_dc:.4f}")
-        print(f"slow_tau_ns = {response.taus[0] * 1e9:.2f}")
-        print(f"abs_c0 = {abs(series.c0):.4f}")
+        print(f"freq_ghz = {found.frequency / 1e9:.4f}")
+        print(f"amp_diff_mv = {found.amplitude * 1e3:.1f}")
+        print(f"c_node_ff = {found.node_capacitance * 1e15:.1f}")
+        print(f"gamma_rms = {found.gamma_rms:.4f}")
+        print(f"c0 = {found.c0:.4f}")
+        print(f"c0_fast = {found.c0_fast:.4f}")
+        print(f"c0_dc = {found.c0_dc:.4f}")
+        print(f"slow_tau_ns = {found.slow_tau * 1e9:.2f}")
+        print(f"abs_c0 = {abs(found.c0):.4f}")
         print(f"pn_white_1mhz_dbc = {estimate.white_dbc:.2f}")
+        if math.isfinite(found.baseband_dbc):
+            print(f"pn_offset_thermal_1mhz_dbc = {found.baseband_dbc:.2f}")
         print(f"pn_flicker_1mhz_dbc = {estimate.flicker_dbc:.2f}")
         print(f"pn_1mhz_dbc = {estimate.total_dbc:.2f}")
         print(f"fcorner_khz = {estimate.corner / 1e3:.2f}")
         log(f"figures are estimates for {self.netlist}: ISF from charge kicks, device noise from .noise at the bias points")
+        log(f"{self.cpu:.0f} s of CPU in ngspice")
 
     @staticmethod
     def delays(edges, reference, kick_times, period):
@@ -286,7 +347,89 @@ class Bench:
         return white, flicker, names
 
 
+def signed_amplitudes(blocks, count, band, name):
+    """Amplitude of one noise part into p and into n at every bias point, n signed by its cross density with p."""
+    try:
+        parts = {output: np.array([blocks[(index, output, band)][name] for index in range(count)]) for output in "pnd"}
+    except KeyError as missing:
+        raise ValueError(f"noise part {name} is missing from a {band} block ({missing})") from None
+    if not all(np.all(np.isfinite(values)) and np.all(values >= 0) for values in parts.values()):
+        raise ValueError(f"noise part {name} is not a finite amplitude")
+    sign = np.sign(parts["p"] ** 2 + parts["n"] ** 2 - parts["d"] ** 2)
+    return parts["p"], sign * parts["n"]
+
+
+def baseband_parts(blocks, count):
+    """Every thermal or shot part of every device, at the offset and at the carrier.
+
+    Each entry is (name, (into_p, into_n, into_p at the carrier, into_n at the carrier)).
+    A device that ngspice prints without parts counts as one part.
+    """
+    found = []
+    for device in isf.device_totals(blocks[(0, "p", "flicker")]):
+        names = [name for name in blocks[(0, "p", "flicker")] if name.startswith(device + "_")] or [device]
+        for name in names:
+            if re.search(r"_(flicker|1overf)$|1/f", name):
+                continue
+            offset = signed_amplitudes(blocks, count, "flicker", name)
+            carrier = signed_amplitudes(blocks, count, "white", name)
+            if np.any(offset[0]) or np.any(offset[1]):
+                found.append((name.removeprefix("onoise_"), (*offset, *carrier)))
+    if not found:
+        raise ValueError("no device reported thermal noise at the offset")
+    return found
+
+
+def baseband_excess(series, bias_phases, parts):
+    """Weighted density that each part adds through the ISF's mean beyond what the carrier band counted.
+
+    The white part takes each source's density at the carrier, so its share through c0 is
+    already counted at that density. A source filtered above the offset, such as the bias
+    chain behind the tail filter, is much stronger at the offset, and only the difference is
+    added. A part weaker at the offset than at the carrier is left as the carrier band has it.
+    """
+    x = np.asarray(bias_phases, dtype=float)
+    gamma_p, gamma_n = series(x), series(x + math.pi)
+    excess = []
+    for into_p, into_n, carrier_p, carrier_n in parts:
+        arrays = [np.asarray(values, dtype=float) for values in (into_p, into_n, carrier_p, carrier_n)]
+        if any(values.shape != x.shape or not np.all(np.isfinite(values)) for values in arrays):
+            raise ValueError("a noise part must be given at every bias point")
+        at_offset = float(np.mean(gamma_p * arrays[0] + gamma_n * arrays[1])) ** 2
+        at_carrier = float(np.mean(gamma_p * arrays[2] + gamma_n * arrays[3])) ** 2
+        excess.append(max(at_offset - at_carrier, 0.0))
+    return excess
+
+
+def dbc(weighted, q_max, offset):
+    """Phase noise of a density already weighted by the ISF, as isf.white_dbc takes it."""
+    if not q_max > 0 or not offset > 0:
+        raise ValueError("q_max and the offset must be positive")
+    if not math.isfinite(weighted) or weighted < 0:
+        raise ValueError(f"weighted noise density {weighted} is out of range")
+    return 10 * math.log10(weighted / (2 * q_max ** 2 * (2 * math.pi * offset) ** 2)) if weighted > 0 else -math.inf
+
+
+def with_baseband(estimate, weighted, q_max):
+    """The estimate with a weighted density at the offset added to its white part."""
+    white = 10 ** (estimate.white_dbc / 10) + 10 ** (dbc(weighted, q_max, estimate.offset) / 10)
+    flicker = 10 ** (estimate.flicker_dbc / 10)
+    return isf.PhaseNoise(estimate.offset, 10 * math.log10(white), estimate.flicker_dbc, 10 * math.log10(white + flicker),
+                          estimate.offset * flicker / white)
+
+
+# corners at which a pn row is judged: vco_pn_1mhz at slow, the 1/f^3 corner and c0 at typ
+PN_CORNERS = ("typ", "slow")
+
+
 def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    if corner not in PN_CORNERS and os.environ.get("KAHTI_NOISE_CORNERS") != "all":
+        # No row of this bench is judged here and a run costs about 23 CPU-minutes, so CI leaves it
+        # out; make noise-corners runs it at every corner.
+        log(f"not run at {corner}: no pn row is judged at this corner (rows at {', '.join(PN_CORNERS)}); "
+            "make noise-corners runs it")
+        return 0
     try:
         Bench().run()
     except (WaveformError, ValueError) as error:

@@ -1,13 +1,26 @@
 * vco drift between -40 C and 125 C
 
+* blocks other than the core and its bank
+* signoff drops an include whose cell the configuration lists, so a configuration of
+* the drawn core alone still gets these.
+.include "$ROOT/ip/bias.sp"
+.include "$ROOT/ip/cml_div2.sp"
+.include "$ROOT/ip/outbuf.sp"
+
 * supplies
 vdd vdd 0 {vdd}
 vddcore vddc 0 {vdd}
 vddbuf vddb 0 {vdd}
 .csparam supply={vdd}
-itail vdd itl dc 100u
-idiv vdd idv dc 100u
-ibuf vdd ibf dc 100u
+
+* bias, en tied high through the logic's output resistance
+xren vdd en 0 rppd w=2u l=1.5u b=0
+xbias en i_cp i_vco i_cml1 i_cml2 i_c2c i_buf v_mid vdd 0 bias
+
+* input devices of the blocks left out: pump (without its cascode), second divider, converter
+xcp_in i_cp i_cp 0 0 sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u
+xdiv2_in i_cml2 i_cml2 0 0 sg13_lv_nmos w=2.5u l=0.2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+xc2c_in i_c2c i_c2c 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tuning voltage
 * Feed vtune through a few hundred ohms, as the loop filter's C2 holds it at these
@@ -24,17 +37,25 @@ xrbit0 bs0 band0 0 rppd w=2u l=1.5u b=0
 xrbit1 bs1 band1 0 rppd w=2u l=1.5u b=0
 xrbit2 bs2 band2 0 rppd w=2u l=1.5u b=0
 
+* hold released, as in lock
+* Every run starts from its operating point, where the tail gate filter sits at the
+* diode voltage, as it does once hold has been asserted for the start-up wait.
+vhold hs 0 dc 0
+xrhold hs hold 0 rppd w=2u l=1.5u b=0
+
 * oscillator and coil
-xcore outp outn vtune itl band0 band1 band2 vddc 0 vco_core
+xcore outp outn vtune i_vco band0 band1 band2 hold vddc 0 vco_core
 xcoil outp outn ct vddc 0 coil
+xcw_vco_p outp 0 cparasitic c=12f $ wire to the divider and the buffer, as in the top level
+xcw_vco_n outn 0 cparasitic c=12f $ as xcw_vco_p
 
 * first divider as the oscillator load, its outputs loaded like the second divider input
-xdiv outp outn divp divn idv vdd 0 cml_div2
+xdiv outp outn divp divn i_cml1 vdd 0 cml_div2
 xcdivp divp 0 cap_cmim w=4u l=4u
 xcdivn divn 0 cap_cmim w=4u l=4u
 
 * output buffer into the serializer input (80 fF gate and 40 fF wire a side)
-xbuf outp outn serp sern ibf vddb 0 outbuf
+xbuf outp outn serp sern i_buf vddb 0 outbuf
 xcserp serp 0 cap_cmim w=9u l=9u
 xcsern sern 0 cap_cmim w=9u l=9u
 

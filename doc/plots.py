@@ -30,22 +30,52 @@ def lock(run, output):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
     top.plot(ref_edges[1:] * 1e9, vtune, lw=0.8)
     top.set_ylabel("vtune, cycle mean (V)")
-    bottom.plot(edge_times * 1e9, errors * 1e12, ".", ms=2)
+    bottom.plot(edge_times * 1e9, errors * 1e12, ".", ms=2, label="transistors")
+
+    # add the phase-domain model from the same start, if the bench wrote it
+    compare = Path(run) / "step_compare.txt"
+    if compare.exists():
+        model = np.loadtxt(compare, ndmin=2)
+        bottom.plot(model[:, 0] * 1e9, model[:, 2] * 1e12, lw=0.8, label="model")
+        bottom.legend(fontsize=7)
     bottom.axhline(50, color="grey", lw=0.5)
     bottom.axhline(-50, color="grey", lw=0.5)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("Lock transient at typical, transistor loop (schematic)")
+    top.set_title("Lock transient at typical, transistor loop (schematic) and model")
     figure.tight_layout()
     figure.savefig(output)
     print(f"plots: wrote {output}")
 
 
 def main():
-    if len(sys.argv) != 4 or sys.argv[1] not in ("lock", "tuning"):
-        sys.exit("usage: plots.py lock|tuning RUN_FOLDER OUTPUT.png")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("lock", "tuning", "noise"):
+        sys.exit("usage: plots.py lock|tuning|noise RUN_FOLDER OUTPUT.png")
     kind, run, output = sys.argv[1:]
-    {"lock": lock, "tuning": tuning}[kind](run, output)
+    {"lock": lock, "tuning": tuning, "noise": phase_noise}[kind](run, output)
+
+
+def phase_noise(run, output):
+    from kahti import noise
+
+    # read the model bench's table
+    table = Path(run)
+    frequency, columns = noise.read_csv(table / "phase_noise.csv" if table.is_dir() else table)
+    figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    for name, values in columns.items():
+        if name == "total":
+            axis.semilogx(frequency, values, color="black", lw=1.6, label="total")
+        else:
+            axis.semilogx(frequency, values, lw=0.9, label=name)
+
+    axis.set_xlabel("offset from 6.4 GHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title("Phase noise by source at typical (model, estimated)")
+    axis.grid(True, which="both", lw=0.3, alpha=0.5)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
 
 
 def tuning(run, output):

@@ -42,9 +42,10 @@ xcrep rep vss cap_cmim w=36.5u l=36.5u $ 2 pF, sets the equaliser crossover
 * equalise up and down at the output voltage
 * The equaliser sees the output through a 50 ns low-pass, so the pump pulses on out
 * do not reach vp. Without it the equaliser slewed and swung the up current by tens
-* of percent while the loop settled.
-xrof out outf vss rppd w=0.5u l=96u b=0 $ 50 kOhm
-xcof outf vss cap_cmim w=26u l=26u $ 1 pF
+* of percent while the loop settled. The low-pass hangs on the filter's pump node, where
+* any capacitance lowers the phase margin, so it is a high resistance into a small capacitor.
+xrof out outf vss rhigh w=0.5u l=154u b=0 $ 500 kOhm, rhigh keeps it short
+xcof outf vss cap_cmim w=8.2u l=8.2u $ 0.1 pF, a 50 ns low-pass with the 500 kOhm
 xeqnin1 eqnd rep eqns vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ narrow N pair, high gate voltage keeps it saturated with vp low
 xeqnin2 vp outf eqns vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ N pair
 xeqpld1 eqnd eqnd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair load

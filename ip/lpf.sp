@@ -6,7 +6,8 @@ xrz in nz vss rppd w=1u l=36.1u b=0 $ 9.4 kOhm, same width as the bias reference
 xc1 nz vss cap_cmim w=112.2u l=112.2u $ 18.9 pF
 
 * ripple capacitor
-xc2 in vss cap_cmim w=19.1u l=19.1u $ 0.55 pF drawn, pump and varactors bring C2 to about 1.0 pF
+* No C2 is drawn. The pump's own output (0.15 pF) and the varactors behind R3 hold the
+* ripple, and every femtofarad more on this node lowers C1/C2 and the phase margin.
 
 * third pole with the varactor capacitance on out
 xr3 in out vss rppd w=1u l=7.7u b=0 $ 2 kOhm, 200 MHz pole with 0.4 pF of varactors

@@ -13,7 +13,7 @@ xcp up upb dn dnb cp_out i_cp cp_en vdd vss cp
 xlpf cp_out vtune hold v_mid vdd vss lpf
 
 * oscillator and coil
-xvco vco_p vco_n vtune i_vco band0 band1 band2 vdd vss vco_core
+xvco vco_p vco_n vtune i_vco band0 band1 band2 hold vdd vss vco_core
 xcoil vco_p vco_n coil_ct vdd vss coil
 
 * feedback divider
@@ -25,7 +25,9 @@ xfb2 fb_d1 fb_d2 fb_d2b vdd vss tspc_div2
 xfb3 fb_d2 fb fbb vdd vss tspc_div2
 
 * monitor and logic clocks
-xmon1 fb mon_d1 mon_d1b vdd vss tspc_div2
+* The monitor divider counts fb's falling edges, so in lock every clk_mon edge falls
+* 2.5 ns from both clk_log edges and the lock detector never samples on a clk_mon edge.
+xmon1 fbb mon_d1 mon_d1b vdd vss tspc_div2
 xmon2 mon_d1 clk_mon clk_monb vdd vss tspc_div2
 xlog ref_pfd clk_log clk_logb vdd vss tspc_div2
 

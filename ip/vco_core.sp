@@ -1,11 +1,30 @@
 * complementary LC oscillator core
-.subckt vco_core outp outn vtune i_tail band0 band1 band2 vdd vss
+.subckt vco_core outp outn vtune i_tail band0 band1 band2 hold vdd vss
 
 * tail mirror
 * The pairs leave the tail about 0.2 V in oscillation, where it runs below its
 * saturated current, so the ratio is 28 rather than 25.
 xmref i_tail i_tail vss vss sg13_lv_nmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ diode at 100 uA, long for matching and low flicker
-xmtail tail i_tail vss vss sg13_lv_nmos w=280u l=0.5u ng=112 as=53.95p ad=53.2p ps=328.2u pd=322.6u $ 28 fingers of the diode's, 2.3 mA at 0.2 V
+xmtail tail tail_gate vss vss sg13_lv_nmos w=280u l=0.5u ng=112 as=53.95p ad=53.2p ps=328.2u pd=322.6u $ 28 fingers of the diode's, 2.3 mA at 0.2 V
+
+* filter the tail gate
+* The pole is near 80 kHz, so the flicker of the diode and of the whole bias chain is
+* 22 dB down at 1 MHz. The resistor stays at 150 kOhm because the tail's drain swing at
+* twice the carrier draws a DC gate current of 30 to 70 nA in the kit model, which the
+* resistor turns into a gate shift (12 mV at 150 kOhm, 90 mV at 1.25 MOhm). Above the
+* pole the resistor's thermal noise on the gate falls as 1/(f C sqrt(R)), which sets C.
+* The tail gate adds 1.4 pF to the capacitor.
+xrtail i_tail tail_gate vss rppd w=0.5u l=72u b=3 $ 150 kOhm in 4 legs, carries the gate current
+xctail tail_gate vss cap_cmim w=89.4u l=89.4u $ 12 pF, 8000 um2
+
+* bypass the filter while hold is asserted
+* The gate then follows the diode within 0.1 us at start-up. Both switch halves sit on
+* the diode side's low impedance and the capacitor takes under 1 fC of injection when
+* hold falls, so the gate moves by well under 0.1 mV, and that decays through the resistor.
+xmpinv holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ logic inverter
+xmninv holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ logic inverter
+xmnbyp i_tail hold tail_gate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the bypass near 0.5 V
+xmpbyp i_tail holdb tail_gate vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ takes over at low supply and cold, and cancels part of the NMOS injection
 
 * cross-coupled pairs
 * Both pairs have about 10 mS at the balanced point. The NMOS runs at twice the

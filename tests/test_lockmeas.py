@@ -1,7 +1,10 @@
 import numpy as np
 import pytest
 
-from kahti.lockmeas import correction_ok, cycle_count, first_move, lock_error, mean_power, phase_errors, stage_delay
+from kahti.lockmeas import (correction_ok, cycle_count, cycle_points, first_move, harmonic_amplitude, largest_gap,
+                             lock_error, mean_power, offset_and_residual, phase_errors, pump_reach, settled_levels, stage_delay,
+                             zero_charge_lag,
+                             window_drift)
 from kahti.waves import WaveformError
 
 PERIOD = 5e-9
@@ -95,3 +98,143 @@ def test_stage_delay():
     assert stage_delay(clock, clock[::4] + 50e-12) == pytest.approx(50e-12)
     with pytest.raises(WaveformError):
         stage_delay(clock, clock[:1] - 1e-9)
+
+
+# offset, residual and drift over the last cycles
+def test_offset_and_residual():
+    ref = PERIOD * np.arange(1, 41)
+    fb = ref + 30e-12
+    fb[-5] += 4e-12
+    fb[-9] -= 2e-12
+    mean, residual = offset_and_residual(ref, fb, 20)
+    assert mean == pytest.approx(30.1e-12, abs=1e-16)
+    assert residual == pytest.approx(3.9e-12, abs=1e-16)
+    mean, _ = offset_and_residual(ref, ref - 25e-12, 20)
+    assert mean == pytest.approx(-25e-12)
+    with pytest.raises(WaveformError):
+        offset_and_residual(ref, ref[:5], 20)
+
+
+def test_window_drift_sign_and_size():
+    ref = PERIOD * np.arange(0, 41)
+    time = np.linspace(0, 200e-9, 20001)
+    ripple = 0.05 * np.sin(2 * np.pi * 12.8e9 * time)
+    rising = 0.6 + 1e4 * time + ripple
+    print("1e4 V/s between period means 19 periods of 5 ns apart is 0.95 mV")
+    assert window_drift(time, rising, ref, 20) == pytest.approx(0.95e-3, rel=0.01)
+    assert window_drift(time, 1.2 - rising, ref, 20) == pytest.approx(-0.95e-3, rel=0.01)
+    with pytest.raises(WaveformError):
+        window_drift(time, rising, ref[:10], 20)
+
+
+def test_harmonic_amplitude():
+    time = np.arange(0, 4e-9, 3.125e-12)
+    value = 0.6 + 2e5 * time + 0.075 * np.sin(2 * np.pi * 12.8e9 * time + 0.4) + 0.02 * np.sin(2 * np.pi * 6.4e9 * time)
+    print("a 2.5 ns window holds whole periods of both")
+    assert harmonic_amplitude(time, value, 12.8e9, 0.5e-9, 3.0e-9) == pytest.approx(0.075, rel=0.01)
+    assert harmonic_amplitude(time, value, 6.4e9, 0.5e-9, 3.0e-9) == pytest.approx(0.02, rel=0.01)
+    with pytest.raises(WaveformError):
+        harmonic_amplitude(time, value, 12.8e9, 0.5e-9, 5e-9)
+    with pytest.raises(WaveformError):
+        harmonic_amplitude(time[::20], value[::20], 12.8e9, 0.5e-9, 3.5e-9)
+
+
+# oscillator cycles and staircases
+def oscillator(frequency_of, vtune_of, stop, step=3.125e-12, current_of=None):
+    time = np.arange(0, stop, step)
+    phase = 2 * np.pi * np.cumsum(frequency_of(time)) * step
+    ripple = 0.08 * np.sin(2 * phase)
+    vtune = vtune_of(time) + ripple
+    current = None if current_of is None else current_of(time) + 3e-3 * np.cos(2 * phase)
+    return time, np.sin(phase), vtune, current
+
+
+def test_cycle_points_of_a_known_oscillator():
+    print("6.4 GHz with 80 mV of ripple at twice the frequency on a 0.55 V vtune")
+    time, output, vtune, current = oscillator(lambda t: np.full(t.shape, 6.4e9), lambda t: np.full(t.shape, 0.55),
+                                              5e-9, current_of=lambda t: np.full(t.shape, 2e-6))
+    middles, frequency, levels, charge = cycle_points(time, output, vtune, current)
+    assert np.allclose(frequency, 6.4e9, rtol=2e-4)
+    assert np.allclose(levels, 0.55, atol=1e-3)
+    assert np.allclose(np.diff(charge) / np.diff(middles), 2e-6, rtol=0.02)
+    _, half, _, _ = cycle_points(time[::2], output[::2], vtune[::2])
+    assert np.allclose(half, 6.4e9, rtol=1e-3)
+    with pytest.raises(WaveformError):
+        cycle_points(time, np.ones(time.size), vtune)
+    with pytest.raises(WaveformError):
+        cycle_points(time, output, vtune[:-3])
+
+
+def test_settled_levels_of_a_known_staircase():
+    print("levels 1, 3, 2 settling with 20 ns after a 30 % jump")
+    steps = np.array([0.0, 60e-9, 90e-9, 120e-9])
+    time = np.linspace(0, 120e-9, 12001)
+    finals = [1.0, 3.0, 2.0]
+    value = np.empty(time.size)
+    start = 0.0
+    for index, (begin, end) in enumerate(zip(steps[:-1], steps[1:])):
+        inside = (time >= begin) & (time < end)
+        settled = finals[index]
+        value[inside] = settled + (start - settled) * 0.7 * np.exp(-(time[inside] - begin) / 20e-9)
+        start = value[inside][-1]
+    value[-1] = value[-2]
+    settled, jumps, tau, _ = settled_levels(time, value, steps, skip=1e-9)
+    assert tau == pytest.approx(20e-9, rel=0.01)
+    assert settled == pytest.approx(finals, abs=1e-4)
+    assert jumps[1] == pytest.approx(0.7 * (start_of(value, time, 60e-9) - 3.0), rel=0.01)
+    print("a steady leakage is taken apart from the levels")
+    leaky, _, _, slope = settled_levels(time, value + 2e6 * time, steps, skip=1e-9, tau=20e-9, drift=True)
+    assert slope == pytest.approx(2e6, rel=1e-3)
+    assert leaky == pytest.approx(finals, abs=1e-3)
+    with pytest.raises(WaveformError):
+        settled_levels(time, value, [0.0, 1e-9, 2e-9], skip=2e-9)
+    with pytest.raises(WaveformError):
+        settled_levels(time, value * np.nan, steps)
+
+
+def start_of(value, time, moment):
+    return value[np.searchsorted(time, moment) - 1]
+
+
+def test_largest_gap_in_either_order():
+    first = np.array([500e-12, 300e-12, 100e-12, -20e-12])
+    second = np.array([500e-12, 260e-12, 110e-12, -25e-12])
+    assert largest_gap(first, second, 0.5e-9) == pytest.approx(8.0)
+    assert largest_gap(second, first, 0.5e-9) == pytest.approx(8.0)
+    with pytest.raises(WaveformError):
+        largest_gap(first, second[:3], 0.5e-9)
+    with pytest.raises(WaveformError):
+        largest_gap(first, second * np.nan, 0.5e-9)
+
+
+def test_pump_reach_of_known_sources():
+    print("UP falls off above 1.05 V and DN below 0.12 V")
+    voltage = np.linspace(0.0, 1.2, 121)
+    up = 150e-6 / (1 + np.exp((voltage - 1.05) / 0.01))
+    dn = 150e-6 / (1 + np.exp((0.12 - voltage) / 0.01))
+    low, high = pump_reach(voltage, up, dn)
+    assert low == pytest.approx(0.11, abs=0.011)
+    assert high == pytest.approx(1.05, abs=0.011)
+    print("the mirrored sweep gives the mirrored reach")
+    assert pump_reach(voltage, dn[::-1], up[::-1]) == pytest.approx((1.2 - high, 1.2 - low), abs=0.011)
+    with pytest.raises(WaveformError):
+        pump_reach(voltage, up, dn[:-1])
+    with pytest.raises(WaveformError):
+        pump_reach(voltage, up * np.nan, dn)
+
+
+def test_zero_charge_lag():
+    print("165 uA of gain with no net charge at -23.5 ps")
+    lags = np.array([0.0, 0.0, 60e-12, 60e-12])
+    charges = 165e-6 * (lags + 23.5e-12)
+    offset, gain = zero_charge_lag(lags, charges)
+    assert offset == pytest.approx(-23.5e-12, rel=1e-6)
+    assert gain == pytest.approx(165e-6, rel=1e-6)
+    offset, _ = zero_charge_lag(lags[::-1], 165e-6 * (lags[::-1] - 10e-12))
+    assert offset == pytest.approx(10e-12, rel=1e-6)
+    with pytest.raises(WaveformError):
+        zero_charge_lag(lags, -charges)
+    with pytest.raises(WaveformError):
+        zero_charge_lag([0.0, 0.0], [1e-15, 2e-15])
+    with pytest.raises(WaveformError):
+        zero_charge_lag(lags, charges[:3])

@@ -1,15 +1,17 @@
-"""Reference spur from the ripple on the tuning voltage."""
+"""Reference spur, pump currents and static phase error from the pump bench's runs."""
 
 import math
-import os
-import sys
 
 import numpy as np
 
-from kahti.waves import WaveformError, read_wrdata
+from .lockmeas import phase_errors, window_mean
+from .waves import WaveformError, crossings, read_wrdata
+
+LOCK_VECTORS = ["vtune", "iprobe", "up", "dn", "ref", "fb", "ibias", "ipfd", "icp"]
+SMOOTHING = (250e-12, 330e-12)
 
 
-def fourier_amplitude(time, value, frequency, cycles=4):
+def fourier_amplitude(time, value, frequency, cycles=4, smoothing=SMOOTHING):
     """Peak amplitude of the `frequency` component over the last whole `cycles` periods.
 
     The drift of an open-loop bench is fitted together with the harmonics, because a
@@ -26,37 +28,43 @@ def fourier_amplitude(time, value, frequency, cycles=4):
     if frequency <= 0 or cycles < 1:
         raise ValueError("frequency and cycles must be positive")
 
-    # take whole periods from the end
-    span = cycles / frequency
-    start = time[-1] - span
-    if start < time[0]:
+    # take whole periods from the end, and the smoothing windows before them
+    step = 1 / frequency / 2000
+    lengths = [max(1, int(round(width / step))) for width in smoothing]
+    count = 2000 * cycles
+    total = count + sum(length - 1 for length in lengths)
+    if time[-1] - (total - 1) * step < time[0]:
         raise WaveformError(f"record of {time[-1] - time[0]:.3e} s is shorter than {cycles} periods")
 
     # resample uniformly, 2000 points a period (finer than the bench's 3 ps step)
-    count = 2000 * cycles
-    grid = start + np.arange(count) * (span / count)
+    grid = time[-1] - step * np.arange(total)[::-1]
     samples = np.interp(grid, time, value)
 
+    # average out the oscillator's harmonics on vtune
+    # Two running means of unrelated lengths leave under 1 % of any tone above 11 GHz. Their
+    # gain at the reference frequency is divided out below.
+    gain = 1.0
+    for length in lengths:
+        samples = np.convolve(samples, np.ones(length) / length, mode="valid")
+        gain *= abs(np.sin(np.pi * frequency * length * step) / (length * np.sin(np.pi * frequency * step)))
+
     # fit offset, drift and the first three harmonics together
-    phase = 2 * np.pi * frequency * (grid - start)
-    columns = [np.ones(count), (grid - start) / span]
+    phase = 2 * np.pi * frequency * step * np.arange(count)
+    columns = [np.ones(count), np.arange(count) / count]
     for harmonic in (1, 2, 3):
         columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
     coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
-    return float(np.hypot(coefficients[2], coefficients[3]))
+    return float(np.hypot(coefficients[2], coefficients[3]) / gain)
 
 
 def drift(time, value, frequency, cycles=4):
-    """Change of the cycle mean from the first to the last of the last `cycles` periods."""
+    """Change of the period mean from the first to the last of the last `cycles` periods."""
     time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
     period = 1.0 / frequency
     end = time[-1]
-    first = (time >= end - cycles * period) & (time < end - (cycles - 1) * period)
-    last = time >= end - period
-    if np.count_nonzero(first) < 2 or np.count_nonzero(last) < 2:
-        raise WaveformError("too few samples for the drift")
-    return float(np.mean(value[last]) - np.mean(value[first]))
+    first = window_mean(time, value, end - cycles * period, end - (cycles - 1) * period)
+    last = window_mean(time, value, end - period, end)
+    return last - first
 
 
 def spur_dbc(kvco, amplitude, reference):
@@ -77,6 +85,16 @@ def worst(cases):
     return name, cases[name]
 
 
+def slope(f_minus, f_plus, span):
+    """K_vco in Hz/V from the frequencies `span` volts apart; the oscillator must tune up with vtune."""
+    if span <= 0:
+        raise ValueError("the voltage span must be positive")
+    gain = (f_plus - f_minus) / span
+    if not gain > 0:
+        raise ValueError(f"K_vco of {gain / 1e6:.1f} MHz/V: the frequency must rise with vtune")
+    return gain
+
+
 def mismatch_pct(up, down):
     """Up and down mismatch as a share of their mean, in percent, as a magnitude."""
     if up <= 0 or down <= 0:
@@ -84,64 +102,112 @@ def mismatch_pct(up, down):
     return 100.0 * abs(up - down) / (0.5 * (up + down))
 
 
-def read_row(path, names):
-    """Last row of a one-point `wrdata` file (an operating point), as {name: value}."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise WaveformError(f"{path}: {error}") from None
-    if data.shape[0] < 1 or data.shape[1] != len(names) + 1:
-        raise WaveformError(f"{path}: {data.shape[1]} columns for {len(names)} values")
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: non-finite values")
-    return {name: float(value) for name, value in zip(names, data[-1, 1:])}
+def worst_mismatch_pct(up, down):
+    """Largest up and down mismatch over the points of a sweep, in percent."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.shape != down.shape or up.size == 0:
+        raise ValueError("up and down must be equal, non-empty arrays")
+    return max(mismatch_pct(a, b) for a, b in zip(up, down))
 
 
-def report(folder, reference=200e6, cycles=4, out=None):
-    """Read the pump bench's files in `folder` and print its figures."""
-    out = out or sys.stdout
-    ends = ("lo", "mid", "hi")
+def read_static(path):
+    """The pump's output voltage and its UP and DN currents from the bench's DC sweep."""
+    waves = read_wrdata(path, ["up", "dn"])
+    voltage, up = waves["up"]
+    down = waves["dn"][1]
+    if voltage.size < 3 or np.any(np.diff(voltage) <= 0):
+        raise WaveformError(f"{path}: the sweep must hold three or more rising voltages")
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise WaveformError(f"{path}: UP and DN must both flow out of their probes")
+    return voltage, up, down
 
-    # static currents and K_vco
-    static = read_row(os.path.join(folder, "static.txt"),
-                       ["iup_lo_ua", "idn_lo_ua", "iup_hi_ua", "idn_hi_ua"])
-    kvco_mhz = read_row(os.path.join(folder, "kvco.txt"), ["kvco"])["kvco"]
-    if kvco_mhz <= 0:
-        raise ValueError(f"K_vco must be positive, not {kvco_mhz}")
 
-    # ripple component and spur at each tuning voltage
-    names = [f"vt_{end}" for end in ends] + [f"iin_{end}" for end in ends]
-    waves = read_wrdata(os.path.join(folder, "ripple.txt"), names)
-    spurs = {}
-    for end in ends:
-        time, value = waves[f"vt_{end}"]
-        amplitude = fourier_amplitude(time, value, reference, cycles)
-        spurs[end] = spur_dbc(kvco_mhz * 1e6, amplitude, reference)
-        print(f"ripple_{end}_uv = {amplitude * 1e6:.4g}", file=out)
-        print(f"drift_{end}_mv = {drift(time, value, reference, cycles) * 1e3:.3f}", file=out)
-        print(f"spur_{end}_dbc = {spurs[end]:.2f}", file=out)
-    name, value = worst(spurs)
-    print(f"worst spur at the {name} tuning voltage", file=out)
-    print(f"spur_dbc = {value:.2f}", file=out)
+def window_currents(voltage, up, down, low, middle, high):
+    """UP and DN at the window ends and middle, as {up_lo, dn_lo, up_mid, ...}."""
+    voltage = np.asarray(voltage, dtype=float)
+    if not voltage[0] - 1e-6 <= low < middle < high <= voltage[-1] + 1e-6:
+        raise ValueError(f"window {low}..{high} V is not inside the sweep {voltage[0]}..{voltage[-1]} V")
+    result = {}
+    for name, point in (("lo", low), ("mid", middle), ("hi", high)):
+        result[f"up_{name}"] = float(np.interp(point, voltage, up))
+        result[f"dn_{name}"] = float(np.interp(point, voltage, down))
+    return result
 
-    # up and down match at the window ends
-    lo = mismatch_pct(static["iup_lo_ua"], static["idn_lo_ua"])
-    hi = mismatch_pct(static["iup_hi_ua"], static["idn_hi_ua"])
-    print(f"mismatch_pct = {max(lo, hi):.2f}", file=out)
-    icp = float(np.mean(list(static.values())))
-    print(f"icp_ua = {icp:.1f}", file=out)
 
-    # static phase error from the net charge a cycle at mid-window
-    time, current = waves["iin_mid"]
+def read_lock(path):
+    """The waveforms of a near-lock run, by the names of LOCK_VECTORS."""
+    return read_wrdata(path, LOCK_VECTORS)
+
+
+def net_charge(time, current, cycles, reference):
+    """Mean charge a period into the filter over the last whole `cycles` periods, in coulombs."""
+    time = np.asarray(time, dtype=float)
     span = cycles / reference
-    window = time >= time[-1] - span
-    if np.count_nonzero(window) < 8:
-        raise WaveformError("too few samples for the net charge")
-    charge = np.trapezoid(current[window], time[window]) / cycles
-    print(f"net_charge_fc = {charge * 1e15:.3f}", file=out)
-    print(f"abs_phase_error_ps = {abs(charge) / (icp * 1e-6) * 1e12:.2f}", file=out)
-    return value
+    return window_mean(time, current, time[-1] - span, time[-1]) * span / cycles
 
 
-if __name__ == "__main__":
-    report(os.environ.get("SIGNOFF_DIR", "."))
+def edge_charge(time, ref, fb, current, vdd, first, count, lead=1e-9):
+    """Mean fb lag and mean net charge a period for reference edges first to first + count - 1.
+
+    The charge is taken over `count` whole periods from `lead` before the first chosen
+    reference edge. A positive lag means fb follows ref. Without `current` the charge is None.
+    """
+    time = np.asarray(time, dtype=float)
+    ref_edges = crossings(time, ref, 0.5 * vdd, "rise")
+    fb_edges = crossings(time, fb, 0.5 * vdd, "rise")
+    if first < 0 or count < 1 or ref_edges.size < max(first + count, 2):
+        raise WaveformError(f"{ref_edges.size} reference edges, {first + count} needed")
+    if fb_edges.size == 0:
+        raise WaveformError("no fb edges")
+    times, lags = phase_errors(ref_edges, fb_edges)
+    chosen = ref_edges[first:first + count]
+    if not np.all(np.isin(chosen, times)):
+        raise WaveformError("a chosen reference edge has no fb edge within half a period")
+    lag = float(np.mean(lags[np.isin(times, chosen)]))
+    if current is None:
+        return lag, None
+    start = chosen[0] - lead
+    stop = start + count * float(np.median(np.diff(ref_edges)))
+    return lag, window_mean(time, current, start, stop) * (stop - start) / count
+
+
+def zero_charge_lag(first, second):
+    """fb lag at which the net charge a period is zero, from two (lag, charge) placements.
+
+    Returns (lag, gain): the straight line through both placements crosses zero at lag, and
+    its slope is the detector's gain in amperes. The charge must rise with the fb lag.
+    """
+    (lag_a, charge_a), (lag_b, charge_b) = first, second
+    if abs(lag_b - lag_a) < 1e-13:
+        raise ValueError("the two placements must differ in lag")
+    gain = (charge_b - charge_a) / (lag_b - lag_a)
+    if not gain > 0:
+        raise ValueError(f"net charge falls as fb lags ({gain * 1e6:.1f} uA): UP and DN are swapped")
+    return lag_a - charge_a / gain, gain
+
+
+def pulses(time, up, down, level):
+    """Widths of the last whole UP pulse and of the DN pulse that overlaps it, and their overlap.
+
+    Returns {"up", "dn", "overlap"} in seconds; the overlap is the reset pulse of the PFD.
+    """
+    time = np.asarray(time, dtype=float)
+    found = {}
+    for name, value in (("up", up), ("dn", down)):
+        rises = crossings(time, value, level, "rise")
+        falls = crossings(time, value, level, "fall")
+        pairs = [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+        if not pairs:
+            raise WaveformError(f"no whole {name} pulse")
+        found[name] = pairs
+    up_rise, up_fall = found["up"][-1]
+    overlapping = [(rise, fall) for rise, fall in found["dn"] if rise < up_fall and fall > up_rise]
+    if not overlapping:
+        raise WaveformError("no DN pulse overlaps the last UP pulse")
+    dn_rise, dn_fall = overlapping[-1]
+    return {
+        "up": up_fall - up_rise,
+        "dn": dn_fall - dn_rise,
+        "overlap": min(up_fall, dn_fall) - max(up_rise, dn_rise),
+    }

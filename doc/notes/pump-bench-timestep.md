@@ -18,3 +18,6 @@ The transient runs at `tran 1p 60n 0 3p`, and the clocks of the three copies sta
 (1.2, 1.5 and 1.8 ns) so that their edges never share a breakpoint. The pulse times are written
 as numbers, not expressions of the period. If the bench stops on a tiny step again, change the
 largest step before anything else.
+
+The bench now runs each tuning voltage in a deck of its own, so the copies' edges no longer meet.
+The runs with the oscillator take a largest step of 6.25 ps and the static error run 10 ps.

@@ -22,3 +22,7 @@ keeps more than 10 dB of margin either way.
 
 The pump now has three units in place of four, 150 µA at typ, so I_cp·R is about 1.4 V and the
 product with the measured K_vco is close to the plan's 1.88 V at 450 MHz/V.
+
+The bench now takes K_vco at each end of the window and at mid-window, from oscillator runs
+25 mV either side of the point, and prints the detector's gain near lock. That gain, not I_cp,
+sets the loop gain in lock (`pump-static-error.md`).

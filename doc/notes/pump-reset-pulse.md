@@ -31,3 +31,13 @@ cold, fast and hot at low supply) may leave the window.
 
 A PFD testbench with ideal 80 fF and 40 fF loads gives overlaps about 50 ps shorter than the real
 pump does, so tune the overlap with the pump attached.
+
+## Real feedback stage
+
+With fb driven by the TSPC stage as in the top level, the overlap reads 111.9 ps at typ,
+155.2 ps at slow and 86.2 ps at fast (pump bench, schematic), so slow is 5 ps outside the 80 to
+150 ps window. The overlap depends on the fb edge that reaches the PFD. In the slow near-lock
+deck without the oscillator, fb from the TSPC stage gave 151.7 ps and fb from a kit inverter
+137.6 ps (hand runs at 10 ps steps). No fix is made yet. Shortening the delay resistor by about
+7 % brings slow inside the window but leaves fast at about 80 ps, so the spread of the delay over
+the corners must shrink as well.
