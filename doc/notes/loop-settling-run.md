@@ -28,7 +28,12 @@ measured offset, keeps the one with the least movement over the last 20 cycles, 
 once a 20 ns run of the whole deck has given the deck's own frequency. The model then gives at most
 3 ps of movement at every corner. The core's slow nodes start from their settled means.
 
-Neither removes the start-up drift at slow, so the lock row stays missed there. Enabling the pump
+Neither removed the start-up drift at slow, and with the core's tail gate filter preset as well
+the slow corner still gave 59.1 ps, of which 54 ps was a settled offset (`loop` bench, slow,
+schematic). That offset was the detector's, and `pfd-offset-trim.md` removes most of it. With the
+trim the same 0.3 µs run gives 34.2 ps at slow, with 202 µV of vtune drift over the last 20 cycles.
+
+The start-up drift itself is still there. Enabling the pump
 70 ns after start-up would remove the drift from the settling run, but the preset run and the
 settling run would each grow by that much, about 7 CPU-minutes at the measured cost, which takes
 the bench past 30 CPU-minutes. An oscillator that starts at its settled state (every slow node of

@@ -18,11 +18,20 @@ the bench, which feeds i_tail from an ideal current source, is on the optimistic
 
 ## Fix
 
-The core has not been changed for this yet. Two changes are expected to help, in this order:
+The tail gate is filtered by 150 kΩ of rppd from the diode and 12 pF of cap_cmim to vss, a pole
+near 80 kHz. A switch pair bypasses the resistor while hold is asserted, so the gate follows the
+diode within 0.1 µs at start-up.
 
-1. Filter the tail gate with an rppd in series from the diode and a cap_cmim to vss, with its pole
-   well below 1 MHz. Noise of the diode and of the bias block is then removed at the offsets that
-   matter, and only the tail device's own flicker (4 % today) is left.
-2. Reduce c0, mainly by making the varactor well bias stiffer, and by matching the pair's edges.
+The first filter was 1.25 MΩ into 6 pF. The tail's drain swings at twice the carrier, and in the kit
+model that draws a DC gate current of 30 to 70 nA, which the resistor turned into a gate shift of
+about 90 mV and a tail current well off its design value. At 150 kΩ the shift is about 12 mV, and the
+larger capacitor keeps the resistor's own thermal noise on the gate below the diode's flicker.
 
-Rerun the bench after either change. It prints the share of the four largest flicker sources.
+| pn bench, schematic | 1/f^3 corner | L(1 MHz) | c0 (single node) |
+|---|---|---|---|
+| typ | 114.9 kHz | −104.35 dBc/Hz | 0.336 |
+| slow | 98 kHz | −106.35 dBc/Hz | 0.268 |
+
+The pn bench was not run at fast with the filter. The c0 stretch row (0.05) stays missed, and
+`pn-slow-mode.md` gives what is known of its source. The gate current also moves the tail current
+with the oscillation amplitude, which the vco and vco_drift benches include.
