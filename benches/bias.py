@@ -2,15 +2,12 @@
 """Bias block bench"""
 
 import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kahti import biasmeas
+from kahti import biasmeas, spice
 from kahti.waves import WaveformError, read_wrdata
 
 # output pin, mirror device in the bias block and its nominal current at typ
@@ -95,29 +92,13 @@ class Bench:
         ]
 
     def ngspice(self, name, body, control):
-        """Write deck NAME, run it in batch on one thread and return its log."""
-        deck = self.folder / f"{name}.sp"
-        lines = [
-            f"* KAHTI bias bench, {name}",
-            f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
-            *body,
-            ".control",
-            "set num_threads=1",
-            *control,
-            ".endc",
-            ".end",
-        ]
-        deck.write_text("\n".join(lines) + "\n")
+        """Run deck NAME on one thread and return its log."""
         log(f"running {name}")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        text = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(text)
-        if done.returncode != 0 or re.search(r"(?mi)^\s*(error|.*timestep too small|.*simulation\(s\) aborted)", text):
-            raise SystemExit(f"bias: ngspice failed on {name}; see {self.folder / name}.log")
+        try:
+            text, cpu = spice.run(self.folder, name, "KAHTI bias bench", (self.header, self.netlist), body, control)
+        except spice.SpiceError as error:
+            raise SystemExit(f"bias: {error}")
+        self.cpu += cpu
         return text
 
     def operating_point(self):

@@ -4,16 +4,13 @@
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from kahti import lockmeas, tuning
+from kahti import lockmeas, spice, tuning
 from kahti.phasemodel import LoopModel, LoopParams, ModelError, spread
 from kahti.waves import WaveformError, crossings, read_wrdata
 
@@ -129,32 +126,14 @@ class Bench:
 
     # simulator
     def ngspice(self, name, body, control):
-        """Write deck NAME, run it in batch on one thread and return its log."""
-        deck = self.folder / f"{name}.sp"
-        lines = [
-            f"* KAHTI {self.kind} bench, {name}",
-            f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
-            f'.include "{ROOT / "ip" / "pll.sp"}"',
-            *body,
-            ".control",
-            "set num_threads=1",
-            "set wr_singlescale",
-            *control,
-            ".endc",
-            ".end",
-        ]
-        deck.write_text("\n".join(lines) + "\n")
+        """Run deck NAME on one thread and return its log."""
         log(f"running {name}")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        try:
+            text, cpu = spice.run(self.folder, name, f"KAHTI {self.kind} bench", (self.header, self.netlist, ROOT / "ip" / "pll.sp"),
+                                  body, ["set wr_singlescale", *control])
+        except spice.SpiceError as error:
+            raise BenchError(str(error)) from None
         self.cpu += cpu
-        text = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(text)
-        if done.returncode != 0 or re.search(r"(?mi)^\s*(error|.*timestep too small|.*simulation\(s\) aborted)", text):
-            raise BenchError(f"ngspice failed on {name}; see {self.folder / name}.log")
         self.steps[name] = cpu
         return text
 
@@ -209,7 +188,7 @@ class Bench:
             f"ven en 0 {vdd}",
             "xbias en i_cp i_vco i_cml1 i_cml2 i_c2c i_buf v_mid vdd 0 bias",
             *self.bias_loads(("i_vco", "i_cml1", "i_cml2", "i_c2c", "i_buf")),
-            f"vup up 0 0", f"vupb upb 0 {vdd}", f"vdn dn 0 0", f"vdnb dnb 0 {vdd}", f"vcp_en cp_en 0 {vdd}",
+            "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}", f"vcp_en cp_en 0 {vdd}",
             "xcp up upb dn dnb out i_cp cp_en vdd 0 cp",
             f"vout out 0 dc {self.v_mid} ac 1",
         ]

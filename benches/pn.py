@@ -4,15 +4,13 @@
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from kahti import isf
+from kahti import isf, spice
 from kahti.waves import WaveformError
 
 F_NOMINAL = 6.4e9
@@ -126,31 +124,14 @@ class Bench:
         return lines
 
     def ngspice(self, name, body, control):
-        """Write deck NAME, run it in batch on one thread and return its log."""
-        deck = self.folder / f"{name}.sp"
-        lines = [
-            f"* KAHTI pn bench, {name}",
-            f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
-            *body,
-            ".control",
-            "set num_threads=1",
-            *control,
-            ".endc",
-            ".end",
-        ]
-        deck.write_text("\n".join(lines) + "\n")
+        """Run deck NAME on one thread and return its log."""
         log(f"running {name}")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        try:
+            text, cpu = spice.run(self.folder, name, "KAHTI pn bench", (self.header, self.netlist), body, control)
+        except spice.SpiceError as error:
+            raise SystemExit(f"pn: {error}")
         self.cpu += cpu
         log(f"{name} took {cpu:.0f} s of CPU")
-        text = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(text)
-        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|.*Timestep too small|.*simulation\(s\) aborted)", text):
-            raise SystemExit(f"pn: ngspice failed on {name}; see {self.folder / name}.log")
         return text
 
     def transient(self, name, stop, kick=None):

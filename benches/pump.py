@@ -3,14 +3,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from kahti import lockmeas, spur
+from kahti import lockmeas, spice, spur
 from kahti.tuning import TuningError, oscillation
 from kahti.waves import WaveformError, read_wrdata
 
@@ -79,33 +78,14 @@ class Bench:
         self.costs = []
 
     def ngspice(self, name, body, control):
-        """Write deck NAME, run it in batch on one thread and return its CPU seconds."""
-        deck = self.folder / f"{name}.sp"
-        lines = [
-            f"* KAHTI pump bench, {name}",
-            f'.include "{self.header}"',
-            f'.include "{self.netlist}"',
-            ".option method=trap",
-            *body,
-            ".control",
-            "set num_threads=1",
-            "set wr_singlescale",
-            *control,
-            ".endc",
-            ".end",
-        ]
-        deck.write_text("\n".join(lines) + "\n")
+        """Run deck NAME on one thread and return its CPU seconds."""
         log(f"{name}: running")
-        path = self.folder / f"{name}.log"
-        with open(path, "w") as output:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        cpu = usage.ru_utime + usage.ru_stime
+        try:
+            _, cpu = spice.run(self.folder, name, "KAHTI pump bench", (self.header, self.netlist),
+                               [".option method=trap", *body], ["set wr_singlescale", *control])
+        except spice.SpiceError as error:
+            raise SystemExit(f"pump: {error}")
         self.costs.append(cpu)
-        text = path.read_text()
-        if process.returncode != 0 or re.search(r"(?m)^\s*(Error|.*Timestep too small|.*simulation\(s\) aborted)", text):
-            raise SystemExit(f"pump: ngspice failed on {name}; see {path}")
         log(f"{name}: done, {cpu:.0f} s of CPU")
         return cpu
 

@@ -4,12 +4,12 @@ import importlib.util
 import math
 import re
 import resource
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from . import spice
 from .noise import EdgeNoise, NoiseError, OscillatorNoise, PumpNoise, Sources, Spectrum
 from .waves import WaveformError, crossings, read_wrdata
 
@@ -168,20 +168,12 @@ def held_nodes(circuits, instances, supplies=("vdd", "0")):
 
 
 def ngspice(folder, name, header, netlist, body, control):
-    """Write deck NAME, run it in batch on one thread and return its log and CPU seconds."""
-    deck = Path(folder) / f"{name}.sp"
-    lines = [f"* KAHTI noise sources, {name}", f'.include "{header}"', f'.include "{netlist}"', *body,
-             ".control", "set num_threads=1", *control, ".endc", ".end"]
-    deck.write_text("\n".join(lines) + "\n")
+    """Run deck NAME on one thread and return its log and CPU seconds."""
     log(f"running {name}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(text)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|.*Timestep too small|.*simulation\(s\) aborted)", text):
-        raise NoiseError(f"ngspice failed on {name}; see {Path(folder) / name}.log")
-    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    try:
+        return spice.run(folder, name, "KAHTI noise sources", (header, netlist), body, control)
+    except spice.SpiceError as error:
+        raise NoiseError(str(error)) from None
 
 
 def read_spectrum(path):

@@ -1,0 +1,33 @@
+"""Batch ngspice runs"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FAILED = re.compile(r"(?m)^\s*(Error|ERROR|error:|.*[Tt]imestep too small|.*simulation\(s\) aborted)")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def run(folder, name, title, includes, body, control):
+    """Write deck NAME in FOLDER, run it in batch on one thread and return its log and CPU seconds.
+
+    The CPU time is read from the one ngspice process, so runs started from several threads
+    are counted apart.
+    """
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    lines = [f"* {title}, {name}", *[f'.include "{path}"' for path in includes], *body,
+             ".control", "set num_threads=1", *control, ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    path = folder / f"{name}.log"
+    with open(path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = path.read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0 or FAILED.search(text):
+        raise SpiceError(f"ngspice failed on {name}; see {path}")
+    return text, usage.ru_utime + usage.ru_stime
