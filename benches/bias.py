@@ -3,7 +3,6 @@
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -49,13 +48,7 @@ def current(device):
 
 class Bench:
     def __init__(self):
-        try:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SystemExit(f"bias: {missing} is not set; run the bench through signoff")
+        self.folder, self.header, self.netlist, self.vdd = spice.environment("bias")
         self.corner = os.environ.get("SIGNOFF_CORNER", "?")
         self.temp = os.environ.get("SIGNOFF_TEMP", "?")
         self.cpu = 0.0

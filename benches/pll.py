@@ -108,13 +108,7 @@ def instance(text, cell, name):
 
 class Bench:
     def __init__(self, kind):
-        try:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SystemExit(f"pll: {missing} is not set; run the bench through signoff")
+        self.folder, self.header, self.netlist, self.vdd = spice.environment("pll")
         self.kind = kind
         self.corner = os.environ.get("SIGNOFF_CORNER", "?")
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))

@@ -54,13 +54,7 @@ def figure(name, value, digits=2):
 
 class Bench:
     def __init__(self):
-        try:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SystemExit(f"pump: {missing} is not set; run the bench through signoff")
+        self.folder, self.header, self.netlist, self.vdd = spice.environment("pump")
         self.corner = os.environ.get("SIGNOFF_CORNER", "?")
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         text = Path(self.netlist).read_text()

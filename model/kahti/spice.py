@@ -31,3 +31,12 @@ def run(folder, name, title, includes, body, control):
     if os.waitstatus_to_exitcode(status) != 0 or FAILED.search(text):
         raise SpiceError(f"ngspice failed on {name}; see {path}")
     return text, usage.ru_utime + usage.ru_stime
+
+
+def environment(bench):
+    """Run folder, model header, netlist and supply that signoff hands a bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise SystemExit(f"{bench}: {missing} is not set; run the bench through signoff") from None
