@@ -18,29 +18,29 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "benches" / "logic"
 
 # Typical plant, schematic figures at typ.
-# Band 3 sits at 6.384 GHz at mid-window, and band 0 and band 7 are placed from fmax
-# (6.876 GHz) and fmin (5.898 GHz) with their fine ranges (5.42 and 4.53 %), all from the
-# vco bench. The bands between are geometric. K_vco is the vco bench's slope at band 3
-# and v_mid. Pump current, divider delay and the static offset are the loop bench's.
-# The logic clock delays and the hold settling were measured once with the kit at typ:
+# The band frequencies at v_mid and K_vco at band 3's lock point are the loop bench's
+# staircase and tuning runs. Pump current, divider delay and the static offset (the mean
+# offset over the last 20 cycles, fb ahead of ref) are the loop bench's as well, and R, C1
+# and the pump node's capacitance with the varactors and the sense branch are the model
+# bench's. The logic clock delays and the hold settling were measured once with the kit at typ:
 # ref to clk_log 126 and 151 ps, fb falling to clk_mon 291 and 317 ps (rising and
 # falling edges, the model takes the mean), and vtune 15 mV from v_mid 1.0 us after hold
 # is asserted from 0.05 V, which a single time constant of 280 ns matches.
 TYP = PlantParams(
-    band_hz=(6.695e9, 6.590e9, 6.487e9, 6.384e9, 6.295e9, 6.207e9, 6.120e9, 6.034e9),
-    kvco_hz_per_v=616e6,
+    band_hz=(6.6606e9, 6.5529e9, 6.4386e9, 6.3544e9, 6.2592e9, 6.1738e9, 6.0902e9, 6.0091e9),
+    kvco_hz_per_v=576e6,
     v_mid=0.6,
     v_low=0.05,
     v_high=1.15,
-    icp=150e-6,
-    r=9.4e3,
-    c1=18.9e-12,
-    c2=1.0e-12,
+    icp=151e-6,
+    r=8.88e3,
+    c1=19.9e-12,
+    c2=0.77e-12,
     hold_tau=280e-9,
-    div_delay=631e-12,
+    div_delay=619e-12,
     log_delay=139e-12,
     mon_delay=304e-12,
-    static_offset=25.8e-12,
+    static_offset=19.8e-12,
 )
 
 # two simulators at once, about equal in length

@@ -2,8 +2,8 @@
 .subckt lpf in out hold v_mid vdd vss
 
 * zero and integrating capacitor
-xrz in nz vss rppd w=1u l=33.2u b=0 $ 8.6 kOhm, same width as the bias reference resistor
-xc1 nz vss cap_cmim w=117u l=117u $ 20.5 pF
+xrz in nz vss rppd w=1u l=34.3u b=0 $ 8.9 kOhm, same width as the bias reference resistor
+xc1 nz vss cap_cmim w=115.1u l=115.1u $ 19.9 pF
 
 * ripple capacitor
 * No C2 is drawn. The pump's own output (0.15 pF) and the varactors behind R3 hold the

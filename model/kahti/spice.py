@@ -24,10 +24,15 @@ def run(folder, name, title, includes, body, control):
              ".control", "set num_threads=1", *control, ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     path = folder / f"{name}.log"
-    with open(path, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    errors = folder / f"{name}.err"
+
+    # keep stderr apart, so that its messages never land inside a printed block
+    with open(path, "w") as output, open(errors, "w") as error_output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=error_output)
         _, status, usage = os.wait4(process.pid, 0)
-    text = path.read_text(errors="replace")
+    text = path.read_text(errors="replace") + errors.read_text(errors="replace")
+    path.write_text(text)
+    errors.unlink()
     if os.waitstatus_to_exitcode(status) != 0 or FAILED.search(text):
         raise SpiceError(f"ngspice failed on {name}; see {path}")
     return text, usage.ru_utime + usage.ru_stime
