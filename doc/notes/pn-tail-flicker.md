@@ -29,8 +29,8 @@ larger capacitor keeps the resistor's own thermal noise on the gate below the di
 
 | pn bench, schematic | 1/f^3 corner | L(1 MHz) | c0 (single node) |
 |---|---|---|---|
-| typ | 114.9 kHz | −104.35 dBc/Hz | 0.336 |
-| slow | 98 kHz | −106.35 dBc/Hz | 0.268 |
+| typ | 114.4 kHz | −104.40 dBc/Hz | 0.334 |
+| slow | 98.0 kHz | −106.38 dBc/Hz | 0.268 |
 
 The pn bench was not run at fast with the filter. The c0 stretch row (0.05) stays missed, and
 `pn-slow-mode.md` gives what is known of its source. The gate current also moves the tail current
