@@ -28,68 +28,74 @@ of the loop, fed by the blocks' own measurements.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff sim
-signoff/kahti.toml BENCH --corner C` runs of each bench at typ, slow and fast on the present
-circuits (22 December 2026), except the pump rows, which come from the pump bench's runs before the
-core's tail filter was added (the filter is not on that bench's path), and the bias rows, from the
-bias bench's runs at its last change. Phase noise, jitter, the 1/f³ corner and c0 are estimates
-from the ISF and `.noise`, because ngspice devices are silent in a transient. Margin, bandwidth,
-jitter and cold-start time come from the phase-domain model on the blocks' measured figures.
+Every figure below comes from the schematic (no block is drawn yet). They are the figures of one
+clean-clone CI run (`signoff run signoff/kahti.toml`) on the present circuits, at typ, slow and fast
+where a row names no single corner. Phase noise, jitter, the 1/f³ corner and c0 are estimates from
+the ISF and `.noise`, because ngspice devices are silent in a transient. Margin, bandwidth, jitter
+and cold-start time come from the phase-domain model on the blocks' measured figures.
 
 | Row | Limit | Worst figure (corner) | Run | Status |
 |---|---|---|---|---|
-| Lowest frequency reached | ≤ 6.27 GHz | 5.907 GHz (slow) | `vco` | met |
-| Highest frequency reached | ≥ 6.53 GHz | 6.598 GHz (fast) | `vco` | met |
+| Lowest frequency reached | ≤ 6.27 GHz | 5.905 GHz (slow) | `vco` | met |
+| Highest frequency reached | ≥ 6.53 GHz | 6.595 GHz (fast) | `vco` | met |
 | Band overlap, share of the band step | ≥ 20 % | 181.0 % (slow) | `vco` | met |
 | Buffer swing at the serializer, differential pk-pk | ≥ 400 mV | 513 mV (slow) | `vco` | met |
 | VCO phase noise at 1 MHz (estimated) | ≤ −102 dBc/Hz at slow | −106.4 dBc/Hz (slow) | `pn` | met |
-| VCO 1/f³ corner (estimated, stretch) | < 500 kHz at typ | 115 kHz (typ) | `pn` | met |
-| ISF c0 at the tank (stretch) | ≤ 0.05 at typ | 0.336 (typ) | `pn` | missed |
-| Reference spur | ≤ −42 dBc | −49.6 dBc (fast) | `pump` | met |
-| Static phase error under mismatch, 10 samples (stretch) | ≤ 50 ps | 33.0 ps (typ samples) | `pump` | met |
-| Phase margin, worst over the lock range and both K_vco ends | ≥ 55° | 55.9° (fast) | `model` | met |
-| Loop bandwidth (open-loop crossover), farthest from 4 MHz | 2.8 to 5.2 MHz | 4.84 MHz (slow) | `model` | met |
+| VCO 1/f³ corner (estimated, stretch) | < 500 kHz at typ | 114 kHz (typ) | `pn` | met |
+| ISF c0 at the tank (stretch) | ≤ 0.05 at typ | 0.334 (typ) | `pn` | missed |
+| Reference spur | ≤ −42 dBc | −56.5 dBc (slow) | `pump` | met |
+| Static phase error under mismatch, 10 samples (stretch) | ≤ 50 ps | 26.7 ps (typ samples) | `pump` | met |
+| Phase margin, worst over the lock range and both K_vco ends | ≥ 55° | 56.3° (fast) | `model` | met |
+| Loop bandwidth (open-loop crossover), farthest from 4 MHz | 2.8 to 5.2 MHz | 4.92 MHz (slow) | `model` | met |
 | Integrated jitter, 10 kHz to 100 MHz (estimated) | ≤ 1.5 ps at typ | 0.35 ps (typ) | `model` | met |
-| Cold-start lock, band search included | ≤ 30 µs | 20.38 µs (typ, slow) | `model` | met |
-| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 43.4 ps (typ) | `loop` | met |
-| Lock error at every corner | ≤ 50 ps | 59.1 ps (slow) | `loop` | missed, pending |
-| VCO cycles over ten reference cycles, less 320 | 0 | 0 (every corner) | `loop` | met |
+| Cold-start lock, band search included | ≤ 30 µs | 20.37 µs | `model` | met |
+| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 30.6 ps (typ) | `loop` | met |
+| Lock error at every corner | ≤ 50 ps | 39.7 ps (slow) | `loop` | met |
+| VCO cycles over ten reference cycles, less 320 | 0 | 1 (slow) | `loop` | missed, pending |
 | First correction in the right direction | 1 | 1 (every corner) | `loop` | met |
-| Model against transistors over the settling run | ≤ 20 % | 16.2 % (slow) | `loop` | met |
-| Power of the locked loop | ≤ 36 mW at typ | 13.2 mW (typ) | `loop` | met |
+| Model against transistors over the settling run | ≤ 20 % | 15.6 % (slow) | `loop` | met |
+| Power of the locked loop | ≤ 36 mW at typ | 13.7 mW (typ) | `loop` | met |
 | Lost reference flagged | ≤ 160 ns | | `lostref` | not built |
 | Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 18, 0 | `logic` | met |
 | Monitor accuracy and flag | ≤ 0.1 %, 1 window | 0.043 %, 1 window | `logic` | met |
 | Stuck band flagged | ≤ 30 µs | 27.6 µs | `logic` | met |
 | Flow violations, setup and hold slack | 0, ≥ 0, ≥ 0 | | `flow` | not built |
-| Window left after a temperature swing (project row) | ≥ 0 mV | 141 mV (fast) | `vco_drift` | met |
-| Bias amplifier offset at −40 and 125 °C (project row) | ≤ 5 mV | 1.04 mV | `bias` | met |
+| Window left after a temperature swing (project row) | ≥ 0 mV | 148 mV (fast) | `vco_drift` | met |
+| Bias amplifier offset at −40 and 125 °C (project row) | ≤ 5 mV | 1.04 mV (slow) | `bias` | met |
 | Bias currents after en and a supply ramp (project row) | ≤ 2 % | 0.0004 % | `bias` | met |
-| Bias start-up leg released (project row) | ≤ 0.5 µs | 0.066 µs | `bias` | met |
+| Bias start-up leg released (project row) | ≤ 0.5 µs | 0.065 µs | `bias` | met |
 
-Other figures of the same runs, for review:
+Other figures of the same run, for review:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
 | band picked by the loop bench's search | 3 | 3 | 0 |
-| K_vco over the reachable lock range (MHz/V, `model`) | 549 to 654 | 574 to 747 | 512 to 606 |
-| margin at lowest / highest K_vco (°, `model`) | 58.2 / 57.8 | 59.5 / 58.9 | 55.9 / 56.4 |
-| crossover range (MHz, `model`) | 3.98 to 4.70 | 3.76 to 4.84 | 3.66 to 4.28 |
-| closed-loop −3 dB bandwidth (MHz, `model`) | 6.6 to 8.0 | 6.2 to 8.2 | 6.1 to 7.2 |
-| pump current, detector gain (µA, `model`) | 151, 168 | 127, 136 | 179, 180 |
+| K_vco over the reachable lock range (MHz/V, `model`) | 550 to 656 | 574 to 745 | 511 to 604 |
+| margin at lowest / highest K_vco (°, `model`) | 58.4 / 58.0 | 59.8 / 59.2 | 56.3 / 56.8 |
+| crossover range (MHz, `model`) | 4.11 to 4.86 | 3.83 to 4.92 | 3.78 to 4.43 |
+| closed-loop −3 dB bandwidth (MHz, `model`) | 6.8 to 8.2 | 6.3 to 8.3 | 6.3 to 7.4 |
+| pump current, detector gain (µA, `model`) | 151, 182 | 127, 145 | 179, 196 |
+| static phase error, nominal (ps, `pump`) | 0.3 | 6.6 | 11.3 |
 | VCO amplitude, differential peak (V, `vco`) | 1.00 | 0.72 | 1.18 |
-| divider delay, VCO to fb (ps, `loop`) | 622 | 853 | 480 |
-| mean offset, residual about it (ps, `loop`) | 33.6, 9.8 | 54.1, 8.1 | 13.6, 8.6 |
-| vtune drift over the last 20 cycles (µV, `loop`) | 2827 | 231 | 7746 |
-| 2f0 ripple on vtune (mV, `loop`) | 77 | 39 | 75 |
-| power of the locked loop (mW, `loop`) | 13.2 | 10.1 | 17.0 |
+| window left after a temperature swing (mV, `vco_drift`) | 233 | 178 | 148 |
+| divider delay, VCO to fb (ps, `loop`) | 619 | 834 | 478 |
+| mean offset, residual about it (ps, `loop`) | 19.8, 10.7 | 33.7, 8.4 | 0.9, 9.1 |
+| vtune drift over the last 20 cycles (µV, `loop`) | 2655 | 9 | 6742 |
+| 2f0 ripple on vtune (mV, `loop`) | 77 | 40 | 75 |
+| power of the locked loop (mW, `loop`) | 13.7 | 10.5 | 17.4 |
 
-The lock error at slow misses its row: the whole deck's oscillator settles about 40 MHz above the
-one the bench's staircase measures, so the loop ends at vtune 0.43 V instead of 0.50 V, where the
-mean offset is 54 ps against the detector's 23 ps (`doc/notes/loop-settling-run.md`). The stretch
-row on c0 is missed; the 1/f³ corner is set by the flicker of the tail mirror and the bias block,
-which the tail gate's filter now holds back (`doc/notes/vco-tail-filter.md`). The jitter estimate
-by source is in `doc/phase_noise.png`. The crossing corners outside CI are in `doc/crossings.md`.
+The lock error is met at every corner once the PFD's up side is held back by an RC that trims the
+detector's static offset (`doc/notes/pfd-offset-trim.md`). Before the trim the slow corner gave
+59.1 ps. The cycle count at slow is 319, because the VCO's edges sit a few picoseconds outside both
+ends of the counting window while the phase still moves by about 1 ps a cycle
+(`doc/notes/loop-count-window.md`). It is listed in `signoff/pending`.
+The model meets the specification's 55° of margin everywhere and misses the plan's 57° at fast,
+and the crossover at slow (4.92 MHz) is just above the plan's 4.9 MHz
+(`doc/notes/loop-recentring.md`). The stretch row on c0 is missed. The 1/f³ corner is set by
+the flicker of the tail mirror and the bias block, which the tail gate's filter holds back
+(`doc/notes/pn-tail-flicker.md`). The jitter estimate by source is in `doc/phase_noise.png`. The
+crossing corners outside CI are in `doc/crossings.md`, where one pump mismatch sample at slow and
+cold misses the stretch limit on the static error.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -97,8 +103,8 @@ by source is in `doc/phase_noise.png`. The crossing corners outside CI are in `d
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The plots come from the same runs (`doc/plots.py`, from the `loop`, `vco` and `model` folders at
-typ; the phase noise plot is the model's estimate).
+The plots come from the same CI run (`doc/plots.py`, from the `loop`, `vco` and `model` folders
+at typ). The phase noise plot is the model's estimate.
 
 ## Using it
 

@@ -32,3 +32,6 @@ and needed a 0.7 V differential peak clock to steer the tail. The first stage gi
 
 After the fix the first stage divides a 6.4 GHz sine of 70 mV differential peak at typ and
 100 mV at slow (div bench, schematic), against the 0.7 V that the VCO gives at slow.
+
+The bias was later raised to 0.72 VDD and the tail mirror widened twofold, because at ss, 1.14 V
+and 125 °C with the passives at bcs the second stage stopped dividing (`div-passive-corner.md`).

@@ -36,36 +36,45 @@ loses margin to the sampling delay and the oscillator's lag.
 
 | corner | pm_deg | margin at lowest / highest K_vco | bw_mhz | crossover range | closed loop −3 dB |
 |---|---|---|---|---|---|
-| typ | 57.4° | 57.9° / 57.5° | 4.73 MHz | 3.99 to 4.73 MHz | 6.7 to 8.0 MHz |
-| slow | 58.2° | 59.4° / 58.6° | 4.84 MHz | 3.77 to 4.84 MHz | 6.2 to 8.2 MHz |
-| fast | 55.6° | 55.6° / 56.2° | 3.49 MHz | 3.49 to 4.22 MHz | 5.8 to 7.1 MHz |
+| typ | 57.9° | 58.4° / 58.0° | 4.87 MHz | 4.11 to 4.86 MHz | 6.8 to 8.2 MHz |
+| slow | 58.8° | 59.8° / 59.2° | 4.92 MHz | 3.83 to 4.92 MHz | 6.3 to 8.3 MHz |
+| fast | 56.3° | 56.3° / 56.8° | 4.43 MHz | 3.78 to 4.43 MHz | 6.3 to 7.4 MHz |
 
-These are model bench runs on the final circuits (schematic). The pump's current in the model is
-scaled by the detector's measured gain (168, 135 and 177 µA of charge a second of lag against 151,
-127 and 179 µA of pump current). The crossover stays between 3.0 and 4.9 MHz at every corner and
-both K_vco ends. The margin meets the specification's 55° everywhere but misses the plan's 57° at
-fast. Within C2, the sense branch and I_cp no choice reaches 57° at fast: with no sense branch at
-all the model gives 56.0°. The oscillator's slow share decides the rest. If the core's varactor
-taps settled within 3 ns, or followed vtune at once, the fast corner would reach 58.4° or 59.5°
-with this filter. These three figures come from the model with the fast corner's measured blocks
-and the pump current in place of the detector's gain, which at fast differ by 1 %.
+These are model bench runs on the final circuits (schematic, CI run). The pump's current in the
+model is scaled by the detector's gain, measured at the lock point with fb placed 0 and 60 ps
+behind ref (182, 145, 196 µA of charge a second of lag against 151, 127, 179 µA of pump current). The margin
+meets the specification's 55° everywhere but misses the plan's 57° at fast. Within C2, the sense
+branch and I_cp no choice reaches 57° at fast: with no sense branch at all the model gave 56.0°
+on the earlier PFD. The oscillator's slow share decides the rest. If the core's varactor taps
+settled within 3 ns, or followed vtune at once, the fast corner would reach 58.4° or 59.5° (model,
+earlier PFD, fast corner's measured blocks).
+
+## Scaling R and C1 after the offset trim
+
+The PFD's offset trim (`pfd-offset-trim.md`) raised the detector's gain at the lock point, and with
+the first values (9.4 kΩ, 18.9 pF) the crossover rose to 5.06 MHz at typ and 5.08 MHz at slow, above
+the plan's 4.9 MHz, with 56.96° at typ. R was lowered and C1 raised by the same factor, which keeps
+the zero in place and lowers the crossover.
+
+| R, C1 | crossover, typ / slow | lock error at slow (`loop` bench) | mean offset at slow |
+|---|---|---|---|
+| 9.4 kΩ, 18.9 pF | 5.06 / 5.08 MHz | 33.4 ps | 29.3 ps |
+| 8.9 kΩ, 19.9 pF | 4.87 / 4.92 MHz | 39.7 ps | 33.7 ps |
+| 8.6 kΩ, 20.5 pF | 4.75 / 4.80 MHz | 53.8 ps | 44.5 ps |
+
+The lower R raises the transistor loop's mean offset at slow, although the detector deck's own
+zero-charge lag does not move. That dependence was not traced. 8.9 kΩ and 19.9 pF are kept. They leave 10 ps on the lock row at slow, and the crossover at
+slow (4.92 MHz with the widened CML tails) is 0.02 MHz above the plan's 4.9 MHz.
 
 ## Effect on the reference spur and lock
 
 Without C2 the pump's pulses land on 0.16 pF in place of 0.71 pF, so the ripple on vtune grows.
+With the present filter and the PFD's offset trim the pump bench gives a worst spur of
+−56.5 dBc (slow) against −42 dBc, and a nominal static error of 0.3, 6.6 and 11.3 ps at
+typ, slow and fast, with at most 26.7 ps over ten mismatch samples at typ (CI run, schematic).
+With the first-cut filter the spur at slow was −57.6 dBc.
 
-| pump bench, slow | first-cut filter | re-centred filter |
-|---|---|---|
-| spur_dbc (limit −42) | −57.6 dBc | −51.2 dBc |
-| static phase error, nominal | 16.0 ps | 21.8 ps |
-| static phase error, worst of 10 samples | 29.7 ps | 35.7 ps |
-
-At typ the re-centred filter gives −50.4 dBc and 23.5 ps (34.2 ps over the samples), from a run with
-the sense resistor at 548 kΩ before it was trimmed to 500 kΩ. The pump bench
-was not run at typ on the first-cut filter in its present form. The spur keeps more than 8 dB of
-margin.
-
-On the transistor loop (`loop` bench, 0.3 µs settling run) the lock error is 44.1 ps at typ and
-35.5 ps at fast, with the count and the first correction right at every corner and 13.2 mW at
-typ. At slow the 0.3 µs run does not settle (71.2 ps), which `loop-settling-run.md` explains; the
-detector's zero-charge lag there is −23.4 ps, close to typ and fast.
+On the transistor loop (`loop` bench, 0.3 µs settling run, CI run) the lock error is
+30.6, 39.7 and 10.0 ps at typ, slow and fast, the first correction is right at every
+corner and the locked loop draws 13.7 mW at typ. The cycle count at slow is 319
+(`loop-count-window.md`).

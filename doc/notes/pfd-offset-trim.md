@@ -37,9 +37,13 @@ RC moves less over the corners than a gate load does. A 2.2 fF gate load shifted
 | typ | −15.7 ps | 0.0 ps | −6.0 ps |
 | fast | −20.4 ps | −11.2 ps | −14.7 ps |
 
-On the transistor loop (`loop` bench, 0.3 µs settling run, schematic) the lock error is now
+On the transistor loop (`loop` bench, 0.3 µs settling run, schematic) the lock error became
 21.5 ps at typ, 34.2 ps at slow and 8.5 ps at fast, with mean offsets of 12.5, 29.7 and 3.3 ps.
+With the final filter (8.9 kΩ, 19.9 pF) and the widened CML tails the CI run gives 30.6, 39.7 and
+10.0 ps (`loop-recentring.md`).
+
 The loop's mean offset at slow is still about 28 ps larger than the detector deck's lag at the
 same vtune. That gap was not traced. The detector gain read by the pump bench, which places fb
-ahead of ref, falls by 9 to 17 %, because it now measures the down side alone. The model bench
+ahead of ref, falls by 9 to 17 %. Both of its placements now fall on the side where the DN pulse is the
+longer one, which is the likely reason, but that was not checked further. The model bench
 measures its own gain at the lock point.
