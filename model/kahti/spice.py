@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-FAILED = re.compile(r"(?m)^\s*(Error|ERROR|error:|.*[Tt]imestep too small|.*simulation\(s\) aborted)")
+FAILED = re.compile(r"(?mi)^\s*(error|.*timestep too small|.*simulation\(s\) aborted)")
 
 
 class SpiceError(Exception):
