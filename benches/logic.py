@@ -37,10 +37,10 @@ TYP = PlantParams(
     c1=19.9e-12,
     c2=0.77e-12,
     hold_tau=280e-9,
-    div_delay=619e-12,
+    div_delay=618e-12,
     log_delay=139e-12,
     mon_delay=304e-12,
-    static_offset=19.8e-12,
+    static_offset=1.7e-12,
 )
 
 # two simulators at once, about equal in length

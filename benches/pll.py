@@ -42,7 +42,13 @@ DETECTOR_STEP = 2e-12
 
 # transistor loop
 PRESET_ERROR = 0.5e-9
-PREVIEW = 20e-9
+# The oscillator's start from its initial conditions kicks vtune and the varactor wells, and its
+# frequency at a fixed vtune then climbs by about 17 MHz with a 40 ns time constant at slow. The
+# pump is enabled only after LEAD_IN, when 1.5 MHz of that climb is left, so the loop does not
+# take it for a disturbance.
+LEAD_IN = 80e-9
+PREVIEW = LEAD_IN + 8e-9
+PREVIEW_SPAN = 16e-9
 MODEL_PREVIEW = 20e-9
 SETTLE = 0.3e-6
 LAST_CYCLES = 20
@@ -454,13 +460,16 @@ class Bench:
         ]
         return [line for line in lines if line != ".ic "]
 
-    def preview(self, name, band, vtune, slow, length):
-        """The whole deck with the pump off: VCO frequency, edges and the divider's delays."""
+    def preview(self, name, band, vtune, slow, length, span=None):
+        """The whole deck with the pump off: VCO frequency, edges and the divider's delays.
+
+        Everything is measured over the last `span` of the run (the second half when None).
+        """
         vectors = ["v(xdut.vco_p,xdut.vco_n)", "v(xdut.div1_p,xdut.div1_n)", "v(xdut.div2_p,xdut.div2_n)",
                    "v(xdut.clk1g6)", "v(xdut.fb_d1)", "v(xdut.fb_d2)", "v(xdut.fb)", "v(xdut.fbb)",
                    "v(xdut.ref_pfd)", "v(clk_log)", "v(clk_mon)", "v(xdut.up)", "v(xdut.dn)"]
         waves = self.transient(name, self.stimulus(band, vtune, slow), length, vectors)
-        start = length / 2
+        start = length - (length / 2 if span is None else span)
         half = 0.5 * self.vdd
         clocks = 0.2 * length
 
@@ -744,7 +753,7 @@ def run_loop(bench):
     log(f"preset {vtune:.4f} V, {1e3 * (lock - vtune):.0f} mV below lock (model tail {tail * 1e12:.2f} ps)")
 
     # place the reference 0.5 ns ahead of fb
-    preset = bench.preview("preset", band, vtune, slow, PREVIEW)
+    preset = bench.preview("preset", band, vtune, slow, PREVIEW, PREVIEW_SPAN)
     points, cpu = bench.steps["preset"]
     log(f"preset run: VCO {preset['frequency'] / 1e9:.5f} GHz, divider delay {preset['div_delay'] * 1e12:.0f} ps, "
         f"reset pulse {preset['reset'] * 1e12:.0f} ps")
@@ -753,11 +762,13 @@ def run_loop(bench):
     shift = (align - PRESET_ERROR - preset["ref"][0]) % T_REF
     cp_en_at = align + 1.5e-9
 
-    # move the preset by the whole deck's own frequency error
-    # The fb edges move by a few tens of ps at most, and the lag that the run starts from is measured.
-    lock = vtune + (F_OUT - preset["frequency"]) / kvco
-    vtune, tail = choose_preset(loop, lock, offset, cycles)
-    log(f"whole deck locks near {lock:.4f} V; preset {vtune:.4f} V, {1e3 * (lock - vtune):.0f} mV below (model tail {tail * 1e12:.2f} ps)")
+    # The settling run is the preview's deck up to the pump's enable, so its fb edges fall where the
+    # preview's did and the lag is the one placed. The preset is therefore not moved by the whole
+    # deck's own frequency error, which is logged and which the model takes from the run.
+    deck_lock = vtune + (F_OUT - preset["frequency"]) / kvco
+    log(f"whole deck after {PREVIEW * 1e9:.0f} ns locks near {deck_lock:.4f} V, "
+        f"{1e3 * (deck_lock - lock):+.1f} mV from the oscillator bench's {lock:.4f} V")
+    lock = deck_lock
 
     # settle from the preset error
     log(f"settling run: {SETTLE * 1e6:.2f} us after the pump is enabled at {cp_en_at * 1e9:.2f} ns, "
