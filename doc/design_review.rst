@@ -193,9 +193,9 @@ Findings of the second round
      - The loop bench prints the mean offset, the residual about it and the vtune drift. The
        pump bench takes fb from the real TSPC stage with its ÷4 load. The detector's static
        offset is trimmed in the PFD (``doc/notes/pfd-offset-trim.md``).
-     - ``loop`` bench: lock error 30.6 / 39.7 / 10.0 ps, mean offset 19.8 / 33.7 / 0.9 ps, residual 10.7 / 8.4 / 9.1 ps and vtune drift 2655 / 9 / 6742 µV over the last 20
-       cycles at typ / slow / fast, 0.3 µs settling run (schematic, CI run). The cycle count at slow is 319 and stays listed
-       (``doc/notes/loop-count-window.md``). ``pump`` bench: nominal static error 0.3, 6.6 and 11.3 ps at typ, slow and fast, at most 26.7 ps
+     - ``loop`` bench: lock error 4.9 / 12.8 / 10.8 ps, mean offset 1.7 / 4.9 / 6.9 ps, residual 3.2 / 7.9 / 4.7 ps and vtune drift 1565 / 972 / 4931 µV over the last 20
+       cycles at typ / slow / fast, 0.3 µs settling run with the pump enabled about 75 ns into the run, and 320 cycles
+       at every corner (schematic, CI run; ``doc/notes/loop-count-window.md``). ``pump`` bench: nominal static error 0.3, 6.6 and 11.3 ps at typ, slow and fast, at most 26.7 ps
        over ten mismatch samples at typ, worst spur −56.5 dBc (slow).
    * - 15
      - Tail flicker set the 1/f³ corner through a large c0.

@@ -49,11 +49,11 @@ and cold-start time come from the phase-domain model on the blocks' measured fig
 | Loop bandwidth (open-loop crossover), farthest from 4 MHz | 2.8 to 5.2 MHz | 4.92 MHz (slow) | `model` | met |
 | Integrated jitter, 10 kHz to 100 MHz (estimated) | ≤ 1.5 ps at typ | 0.35 ps (typ) | `model` | met |
 | Cold-start lock, band search included | ≤ 30 µs | 20.37 µs | `model` | met |
-| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 30.6 ps (typ) | `loop` | met |
-| Lock error at every corner | ≤ 50 ps | 39.7 ps (slow) | `loop` | met |
-| VCO cycles over ten reference cycles, less 320 | 0 | 1 (slow) | `loop` | missed, pending |
+| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 4.9 ps (typ) | `loop` | met |
+| Lock error at every corner | ≤ 50 ps | 12.8 ps (slow) | `loop` | met |
+| VCO cycles over ten reference cycles, less 320 | 0 | 0 (every corner) | `loop` | met |
 | First correction in the right direction | 1 | 1 (every corner) | `loop` | met |
-| Model against transistors over the settling run | ≤ 20 % | 15.6 % (slow) | `loop` | met |
+| Model against transistors over the settling run | ≤ 20 % | 16.9 % (typ) | `loop` | met |
 | Power of the locked loop | ≤ 36 mW at typ | 13.7 mW (typ) | `loop` | met |
 | Lost reference flagged | ≤ 160 ns | | `lostref` | not built |
 | Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 18, 0 | `logic` | met |
@@ -78,17 +78,16 @@ Other figures of the same run, for review:
 | static phase error, nominal (ps, `pump`) | 0.3 | 6.6 | 11.3 |
 | VCO amplitude, differential peak (V, `vco`) | 1.00 | 0.72 | 1.18 |
 | window left after a temperature swing (mV, `vco_drift`) | 233 | 178 | 148 |
-| divider delay, VCO to fb (ps, `loop`) | 619 | 834 | 478 |
-| mean offset, residual about it (ps, `loop`) | 19.8, 10.7 | 33.7, 8.4 | 0.9, 9.1 |
-| vtune drift over the last 20 cycles (µV, `loop`) | 2655 | 9 | 6742 |
-| 2f0 ripple on vtune (mV, `loop`) | 77 | 40 | 75 |
-| power of the locked loop (mW, `loop`) | 13.7 | 10.5 | 17.4 |
+| divider delay, VCO to fb (ps, `loop`) | 618 | 834 | 480 |
+| mean offset, residual about it (ps, `loop`) | 1.7, 3.2 | 4.9, 7.9 | 6.9, 4.7 |
+| vtune drift over the last 20 cycles (µV, `loop`) | 1565 | 972 | 4931 |
+| 2f0 ripple on vtune (mV, `loop`) | 78 | 40 | 76 |
+| power of the locked loop (mW, `loop`) | 13.7 | 10.5 | 17.5 |
 
 The lock error is met at every corner once the PFD's up side is held back by an RC that trims the
-detector's static offset (`doc/notes/pfd-offset-trim.md`). Before the trim the slow corner gave
-59.1 ps. The cycle count at slow is 319, because the VCO's edges sit a few picoseconds outside both
-ends of the counting window while the phase still moves by about 1 ps a cycle
-(`doc/notes/loop-count-window.md`). It is listed in `signoff/pending`.
+detector's static offset (`doc/notes/pfd-offset-trim.md`). The loop bench enables the pump about
+75 ns into its run, after the oscillator has settled from its start, so the settling run sees the
+loop's own response and counts 320 cycles at every corner (`doc/notes/loop-count-window.md`).
 The model meets the specification's 55° of margin everywhere and misses the plan's 57° at fast,
 and the crossover at slow (4.92 MHz) is just above the plan's 4.9 MHz
 (`doc/notes/loop-recentring.md`). The stretch row on c0 is missed. The 1/f³ corner is set by
