@@ -66,11 +66,17 @@ ikick 0 outp pulse(0 200u 20p 10p 10p 20p 1)
 .save v(outp) v(outn)
 
 .control
-* sweep every band over the window at both ends of the temperature range
+set num_threads=1
+
+* run every band at mid-window, then sweep the bands near 6.4 GHz
 * Each point runs 6 ns and the post script measures over the last 2 ns, as in
-* the vco bench.
+* the vco bench. The search keeps a band within about 1 % of 6.4 GHz at mid-window,
+* so each band from 2.5 % below to 2 % above there, at either temperature, is swept
+* over the whole window at both. The post script fails if the band it picks was not.
 let vlow = 0.3
 let vhigh = supply - 0.3
+let vmid = vlow + 3*(vhigh - vlow)/6
+let near = vector(8)*0
 echo "temp band index vtune" > drift_points.txt
 foreach celsius -40 125
   option temp=$celsius
@@ -84,13 +90,44 @@ foreach celsius -40 125
     alter vbit0 dc = $&level0
     alter vbit1 dc = $&level1
     alter vbit2 dc = $&level2
-    foreach index 0 1 2 3 4 5 6
-      let vt = vlow + $index*(vhigh - vlow)/6
-      alter vtune dc = $&vt
-      tran 2.8p 6n 0 2.8p
-      wrdata drift_t{$celsius}_b{$band}_{$index}.dat v(outp) v(outn)
-      echo "{$celsius} {$band} {$index} $&vt" >> drift_points.txt
-      destroy all
+    alter vtune dc = $&vmid
+    tran 2.8p 6n 0 2.8p
+    wrdata drift_t{$celsius}_b{$band}_3.dat v(outp) v(outn)
+    echo "{$celsius} {$band} 3 $&vmid" >> drift_points.txt
+    meas tran first_rise when v(outp)=v(outn) rise=1 from=4n
+    meas tran last_rise when v(outp)=v(outn) rise=9 from=4n
+    let middle = 8/(last_rise - first_rise)
+    if middle > 0.975*6.4e9
+      if middle < 1.02*6.4e9
+        let near[$band] = 1
+      end
+    end
+    destroy all
+  end
+end
+
+* sweep the bands near 6.4 GHz over the window at both temperatures
+foreach celsius -40 125
+  option temp=$celsius
+  foreach band 0 1 2 3 4 5 6 7
+    if near[$band] > 0
+      let bit2 = floor($band/4)
+      let bit1 = floor(($band - 4*bit2)/2)
+      let bit0 = $band - 4*bit2 - 2*bit1
+      let level0 = bit0*supply
+      let level1 = bit1*supply
+      let level2 = bit2*supply
+      alter vbit0 dc = $&level0
+      alter vbit1 dc = $&level1
+      alter vbit2 dc = $&level2
+      foreach index 0 1 2 4 5 6
+        let vt = vlow + $index*(vhigh - vlow)/6
+        alter vtune dc = $&vt
+        tran 2.8p 6n 0 2.8p
+        wrdata drift_t{$celsius}_b{$band}_{$index}.dat v(outp) v(outn)
+        echo "{$celsius} {$band} {$index} $&vt" >> drift_points.txt
+        destroy all
+      end
     end
   end
 end

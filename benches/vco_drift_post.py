@@ -23,29 +23,37 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     v_mid, low, high = supply / 2, 0.3, supply - 0.3
 
-    # read the curves of every band at both temperatures
+    # read every band at mid-window and the swept curves
     rows = np.loadtxt(folder / "drift_points.txt", skiprows=1, ndmin=2)
     if rows.shape[1] != 4:
         raise tuning.TuningError("drift_points.txt: expected temp, band, index and vtune")
     curves = {}
+    middles = {}
     for celsius in TEMPERATURES:
         for band in range(BANDS):
             points = rows[(rows[:, 0] == celsius) & (rows[:, 1] == band)]
-            if len(points) < 7:
-                raise tuning.TuningError(f"{celsius} C band {band} has {len(points)} points, not 7")
             points = points[np.argsort(points[:, 3])]
             frequencies = []
             for _, _, index, _ in points:
                 data = waves.read_wrdata(folder / f"drift_t{celsius}_b{band}_{int(index)}.dat", ["outp", "outn"])
                 time, outp = data["outp"]
                 frequencies.append(tuning.oscillation(time, outp, data["outn"][1], SETTLED)[0])
-            curves[celsius, band] = (points[:, 3], np.array(frequencies))
+            at_mid = np.isclose(points[:, 3], v_mid)
+            if np.count_nonzero(at_mid) != 1:
+                raise tuning.TuningError(f"{celsius} C band {band} has no single point at {v_mid} V")
+            middles[celsius, band] = float(np.asarray(frequencies)[at_mid][0])
+            if len(points) == 7:
+                curves[celsius, band] = (points[:, 3], np.array(frequencies))
+            elif len(points) != 1:
+                raise tuning.TuningError(f"{celsius} C band {band} has {len(points)} points, not 1 or 7")
 
     # pick the band at one end, hold 6.4 GHz at the other
     margins = []
     for pick, hold in (TEMPERATURES, TEMPERATURES[::-1]):
-        middles = [tuning.frequency_at(*curves[pick, band], v_mid) for band in range(BANDS)]
-        band = tuning.search_band(middles, TARGET)
+        band = tuning.search_band([middles[pick, code] for code in range(BANDS)], TARGET)
+        for celsius in (pick, hold):
+            if (celsius, band) not in curves:
+                raise tuning.TuningError(f"band {band} is picked at {pick} C but was not swept at {celsius} C")
         start = tuning.vtune_for(*curves[pick, band], TARGET)
         end = tuning.vtune_for(*curves[hold, band], TARGET)
         name = "cold_to_hot" if pick < hold else "hot_to_cold"
