@@ -2,11 +2,14 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/kahti.sim
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all deps loop tuning noise plots logic model noise-corners crossings test unit signoff behavioural clean
+.PHONY: all deps loop tuning noise plots logic model noise-corners crossings test unit signoff behavioural layout layout-plot clean
 
 all: loop
 
@@ -34,6 +37,14 @@ noise: $(DEPS)
 
 plots: loop tuning noise
 
+# draw vco_core and cap_bank in Magic from the kit's generators (GDS in build/layout)
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null
+
+# plot the drawn core
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/layout_png.py build/layout/vco_core.gds vco_core doc/vco_layout.png
+
 # the logic bench alone (cocotb on Icarus around the phase-domain model)
 logic: $(DEPS)
 	$(SIGNOFF) sim signoff/kahti.toml logic
@@ -59,7 +70,7 @@ test: unit signoff
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
+signoff: $(DEPS) layout
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \

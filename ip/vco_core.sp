@@ -5,7 +5,7 @@
 * The pairs leave the tail about 0.2 V in oscillation, where it runs below its
 * saturated current, so the ratio is 28 rather than 25.
 xmref i_tail i_tail vss vss sg13_lv_nmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ diode at 100 uA, long for matching and low flicker
-xmtail tail tail_gate vss vss sg13_lv_nmos w=280u l=0.5u ng=112 as=53.95p ad=53.2p ps=328.2u pd=322.6u $ 28 fingers of the diode's, 2.3 mA at 0.2 V
+xmtail tail tail_gate vss vss sg13_lv_nmos w=280u l=0.5u ng=112 as=56.2p ad=53.2p ps=344.96u pd=322.56u $ 28 fingers of the diode's, 2.3 mA at 0.2 V
 
 * filter the tail gate
 * The pole is near 80 kHz, so the flicker of the diode and of the whole bias chain is
@@ -14,8 +14,19 @@ xmtail tail tail_gate vss vss sg13_lv_nmos w=280u l=0.5u ng=112 as=53.95p ad=53.
 * resistor turns into a gate shift (12 mV at 150 kOhm, 90 mV at 1.25 MOhm). Above the
 * pole the resistor's thermal noise on the gate falls as 1/(f C sqrt(R)), which sets C.
 * The tail gate adds 1.4 pF to the capacitor.
-xrtail i_tail tail_gate vss rppd w=0.5u l=72u b=3 $ 150 kOhm in 4 legs, carries the gate current
-xctail tail_gate vss cap_cmim w=89.4u l=89.4u $ 12 pF, 8000 um2
+xrtaila i_tail rt1 vss rppd w=0.5u l=72u b=0 $ 150 kOhm in four straight legs, carries the gate current
+xrtailb rt1 rt2 vss rppd w=0.5u l=72u b=0 $ leg of xrtaila
+xrtailc rt2 rt3 vss rppd w=0.5u l=72u b=0 $ leg of xrtaila
+xrtaild rt3 tail_gate vss rppd w=0.5u l=72u b=0 $ leg of xrtaila
+xctail1 tail_gate vss cap_cmim w=29.8u l=29.8u $ 12 pF, 8000 um2 in nine units of the largest drawn MIM
+xctail2 tail_gate vss cap_cmim w=29.8u l=29.8u $ unit of xctail1
+xctail3 tail_gate vss cap_cmim w=29.8u l=29.8u $ unit of xctail1
+xctail4 tail_gate vss cap_cmim w=29.8u l=29.8u $ unit of xctail1
+xctail5 tail_gate vss cap_cmim w=29.8u l=29.8u $ unit of xctail1
+xctail6 tail_gate vss cap_cmim w=29.8u l=29.8u $ unit of xctail1
+xctail7 tail_gate vss cap_cmim w=29.8u l=29.8u $ unit of xctail1
+xctail8 tail_gate vss cap_cmim w=29.8u l=29.8u $ unit of xctail1
+xctail9 tail_gate vss cap_cmim w=29.8u l=29.8u $ unit of xctail1
 
 * bypass the filter while hold is asserted
 * The gate then follows the diode within 0.1 us at start-up. Both switch halves sit on
@@ -30,10 +41,10 @@ xmpbyp i_tail holdb tail_gate vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 * Both pairs have about 10 mS at the balanced point. The NMOS runs at twice the
 * minimum length and the PMOS at 0.15 um, which brings their gate capacitances
 * within 15 % of each other (67 and 59 fF) while the g_m match within 6 %.
-xmn1 outp outn tail vss sg13_lv_nmos w=56u l=0.26u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u $ 9.5 mS at 1.0 mA, Cgs 67 fF
-xmn2 outn outp tail vss sg13_lv_nmos w=56u l=0.26u ng=28 as=11.24p ad=10.64p ps=71.24u pd=66.64u $ as xmn1
-xmp1 outp outn vdd vdd sg13_lv_pmos w=122u l=0.15u ng=60 as=23.79p ad=23.18p ps=149.5u pd=144.8u $ 10.1 mS at 1.0 mA, Cgs 59 fF
-xmp2 outn outp vdd vdd sg13_lv_pmos w=122u l=0.15u ng=60 as=23.79p ad=23.18p ps=149.5u pd=144.8u $ as xmp1
+xmn1 outp outn tail vss sg13_lv_nmos w=56u l=0.26u ng=28 as=11.84p ad=10.64p ps=75.84u pd=66.64u $ 9.5 mS at 1.0 mA, Cgs 67 fF
+xmn2 outn outp tail vss sg13_lv_nmos w=56u l=0.26u ng=28 as=11.84p ad=10.64p ps=75.84u pd=66.64u $ as xmn1
+xmp1 outp outn vdd vdd sg13_lv_pmos w=122u l=0.15u ng=60 as=24.48p ad=24.48p ps=154.56u pd=154.56u $ 10.1 mS at 1.0 mA, Cgs 59 fF
+xmp2 outn outp vdd vdd sg13_lv_pmos w=122u l=0.15u ng=60 as=24.48p ad=24.48p ps=154.56u pd=154.56u $ as xmp1
 
 * varactor bias taps
 xrd2 vdd vb2 vss rppd w=0.5u l=18u b=0 $ 9.4 kohm, vb2 at 5/6 VDD, 21 uA divider
