@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/kahti.sim
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all deps loop tuning noise plots logic model noise-corners crossings test unit signoff behavioural layout layout-plot clean
+.PHONY: all deps loop tuning noise plots logic model noise-corners crossings test unit signoff behavioural layout layout-check layout-plot clean
 
 all: loop
 
@@ -41,6 +41,10 @@ plots: loop tuning noise
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null
 
+# DRC, LVS and extraction of the drawn cells
+layout-check: layout
+	$(SIGNOFF) run signoff/kahti_vco.toml -D drawn="build/layout/{cell}.gds" --only drc,lvs,pex
+
 # plot the drawn core
 layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/layout_png.py build/layout/vco_core.gds vco_core doc/vco_layout.png
@@ -70,7 +74,7 @@ test: unit signoff
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS) layout
+signoff: $(DEPS) layout-check
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \

@@ -172,14 +172,18 @@ class Bench:
                     ]
         return isf.read_noise_log(self.ngspice("noise", body, control), len(bias))
 
-    def measure(self):
-        """Run the kicks and the bias-point .noise, and return the estimate without printing figures."""
+    def measure(self, steady_check=True):
+        """Run the kicks and the bias-point .noise, and return the estimate without printing figures.
+
+        Without steady_check the runs end after the kicks' tail and c0_dc is NaN, which saves
+        about a third of the transient time where only the estimate is wanted.
+        """
         log(f"corner {self.corner}, band {BAND}, vtune {self.vdd / 2:.3f} V")
 
         # run the unkicked reference
         period_guess = 1 / F_NOMINAL
         kicks_end = START + (KICKS * SPACING + 30) * period_guess * 1.2 + TAIL
-        stop = kicks_end + DC_RUN
+        stop = kicks_end + DC_RUN if steady_check else kicks_end
         time, outp, outn = self.transient("reference", stop)
         reference = isf.edges_of(time, outp, outn, START)
         if np.count_nonzero(reference < kicks_end) < KICKS * SPACING + 30:
@@ -203,7 +207,8 @@ class Bench:
             points += [(moment - width / 2, 0.0), (moment, peak), (moment + width / 2, 0.0)]
 
         # end with a steady current, whose frequency shift checks c0
-        points += [(kicks_end, 0.0), (kicks_end + 1e-9, DC_CURRENT), (stop, DC_CURRENT)]
+        if steady_check:
+            points += [(kicks_end, 0.0), (kicks_end + 1e-9, DC_CURRENT), (stop, DC_CURRENT)]
 
         # run the kicked oscillator and extract the ISF at outp
         kicked_time, kicked_p, kicked_n = self.transient("kicked", stop, points)
@@ -215,8 +220,8 @@ class Bench:
         q_max = node_capacitance * amplitude / 2
         result, fast, response = isf.extract_isf(edges, reference, kick_times, charge, q_max, SETTLE, SLOW_MODES)
         series, fast_series = isf.fourier(result), isf.fourier(fast)
-        c0_dc = isf.dc_c0(all_edges, dc_reference, stop - DC_FIT, stop, DC_CURRENT, q_max)
-        if abs(c0_dc - series.c0) > 0.2 * abs(c0_dc) + 0.02:
+        c0_dc = isf.dc_c0(all_edges, dc_reference, stop - DC_FIT, stop, DC_CURRENT, q_max) if steady_check else math.nan
+        if steady_check and abs(c0_dc - series.c0) > 0.2 * abs(c0_dc) + 0.02:
             log(f"warning: c0 from the kicks ({series.c0:.3f}) and from the steady current ({c0_dc:.3f}) disagree")
         log(f"kick {charge * 1e15:.2f} fC, C_node {node_capacitance * 1e15:.0f} fF, q_max {q_max * 1e15:.1f} fC")
         log(f"kick fit misses by {response.residual * 1e15:.2f} fs rms; slow mode of {response.taus[0] * 1e9:.1f} ns")

@@ -446,8 +446,9 @@ def run_pn(folder, header, netlist, vdd, corner="?"):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # The bench stops on a failed run by SystemExit, which a caller that goes on must see as an error.
+    # The steady-current check of c0 is the pn bench's own and is left out here.
     try:
-        found = module.Bench(folder, header, netlist, vdd, corner).measure()
+        found = module.Bench(folder, header, netlist, vdd, corner).measure(steady_check=False)
     except SystemExit as stop:
         raise NoiseError(f"the pn measurement failed: {stop}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
