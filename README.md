@@ -28,7 +28,7 @@ of the loop, fed by the blocks' own measurements.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). They are the figures of one
+Every figure below comes from the schematic (the drawn VCO core is not simulated yet). They are the figures of one
 clean-clone CI run (`signoff run signoff/kahti.toml`) on the present circuits, at typ, slow and fast
 where a row names no single corner. Phase noise, jitter, the 1/f³ corner and c0 are estimates from
 the ISF and `.noise`, because ngspice devices are silent in a transient. Margin, bandwidth, jitter
@@ -105,6 +105,13 @@ cold misses the stretch limit on the static error.
 The plots come from the same CI run (`doc/plots.py`, from the `loop`, `vco` and `model` folders
 at typ). The phase noise plot is the model's estimate.
 
+The oscillator core and its band bank are drawn by `layout/vco_core.tcl` from the kit's device
+generators, and pass DRC and LVS (`make layout-check`). Their extracted tank still runs about 10 %
+below the schematic, so every figure above comes from the schematic until the drawn core is
+re-centred (`doc/notes/vco-layout-tank-wiring.md`).
+
+![VCO core layout](doc/vco_layout.png)
+
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, and `signoff`, the project's sign-off
@@ -120,12 +127,15 @@ every failing item on the pending list `signoff/pending`, which CI prints.
 | `make model` | runs the model bench at typ, slow and fast |
 | `make noise-corners` | runs the pn bench and the model's jitter at every corner (CI runs them where a row judges them) |
 | `make crossings` | runs the bias, vco, div and pump benches at the crossing corners and writes `doc/crossings.md` |
-| `make test` | what CI runs: the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws `vco_core` and `cap_bank` in Magic into `build/layout/` |
+| `make layout-check` | runs signoff's DRC, LVS and extraction on the drawn cells alone |
+| `make layout-plot` | writes `doc/vco_layout.png` from the drawn core |
+| `make test` | what CI runs: the Python tests, `make layout-check`, then `signoff run` on each configuration in `signoff/` |
 | `make behavioural` | runs the behavioural loop deck that set the first filter and preset values |
 
 `make` and `make test` install the Python packages they import (`requirements.txt`: numpy, scipy,
 control, matplotlib, pytest, cocotb) with pip in one shared step, `make deps`, the first time.
-`.ci/run` checks for ngspice, Icarus Verilog, Yosys and `signoff` and calls `make test`.
+`.ci/run` checks for ngspice, Icarus Verilog, Yosys, Magic and `signoff` and calls `make test`.
 
 ## Files
 
@@ -136,6 +146,7 @@ control, matplotlib, pytest, cocotb) with pip in one shared step, `make deps`, t
 | `rtl/` | the SystemVerilog logic, one module a file, top `kahti_logic` |
 | `crossings/` | the crossing corners' configuration and the script that runs them |
 | `model/kahti/` | measurements, the ISF extractor, the phase-domain model, its noise sources and the logic's plant (Python) |
+| `layout/` | the Magic script that draws the oscillator core and its band bank |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table, design notes and plots with their generator `doc/plots.py` |
