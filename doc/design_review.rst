@@ -250,3 +250,35 @@ Findings of the second round
      - Not built yet (pending). The loop bench prints the 2f0 amplitude on vtune
        (``ripple_2f0_mv``: 77, 39 and 75 mV at typ, slow and fast).
      - The pn and vco benches still drive vtune from a low impedance.
+
+Cases of the drawn core
+-----------------------
+
+These cases were found when the oscillator core and its band bank were first drawn. They are
+numbered D1 and D2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The drawn tank carries about 159 fF a side of wiring (outp to vdd 72 fF), and on the
+       extracted core band 0 tops out at 6.144 GHz at typ against 6.84 GHz on the schematic.
+     - serious
+     - Not in place. The pairs and tank buses are to be drawn again, and the tank re-centred
+       (``doc/notes/vco-layout-tank-wiring.md``). The whole runs hold the schematic meanwhile.
+     - ``make layout-check`` (DRC zero errors and LVS matched on both cells, in CI). ``vco``
+       bench on the extracted core at typ by hand, bands 0 to 6 (schematic of the loads,
+       extracted core).
+   * - D2
+     - signoff's extraction gives one device a finger, 774 transistors against 60, and a vco
+       point runs about eight times slower, so the vco bench at one corner passes 30 minutes.
+     - serious
+     - Not in place. An extracted netlist with the fingers merged and every extracted capacitor
+       kept is needed before the benches can run on the drawn core.
+     - The hand run above stopped at the 30-minute limit after 49 of 56 points.
