@@ -17,6 +17,7 @@ F_NOMINAL = 6.4e9
 STEPS_PER_CYCLE = 200
 BAND = 3
 KICKS = 24
+DIFFERENTIAL_KICKS = 12
 SPACING = 14
 SETTLE = 8
 SLOW_MODES = 1
@@ -29,6 +30,7 @@ BIAS_POINTS = 16
 OFFSET = 1e6
 KICK_SHARE = 0.01
 TANK_INDUCTANCE = 1.0e-9
+FILTER = "xlpf"
 
 
 def log(message):
@@ -37,7 +39,11 @@ def log(message):
 
 @dataclass(frozen=True)
 class Measurement:
-    """What one run of the bench finds. Its phase noise figures are estimates."""
+    """What one run of the bench finds. Its phase noise figures are estimates.
+
+    c0 comes from kicks into outp alone, c0_differential from equal and opposite kicks into
+    outp and outn, and c0_common from equal kicks into both, found by superposition.
+    """
 
     frequency: float
     amplitude: float
@@ -46,6 +52,8 @@ class Measurement:
     c0: float
     c0_fast: float
     c0_dc: float
+    c0_differential: float
+    c0_common: float
     slow_tau: float
     phase_noise: isf.PhaseNoise
     baseband_dbc: float
@@ -64,6 +72,8 @@ class Bench:
         self.cells = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(self.netlist).read_text()))
         if "vco_core" not in self.cells:
             raise SystemExit("pn: the netlist holds no vco_core")
+        if "lpf" not in self.cells:
+            raise SystemExit("pn: the netlist holds no lpf, which feeds vtune")
         self.step = 1 / F_NOMINAL / STEPS_PER_CYCLE
         self.cpu = 0.0
 
@@ -75,7 +85,9 @@ class Bench:
             raise SystemExit("pn: the netlist holds no bias block")
         lines = [
             f"vdd vdd 0 {vdd}",
-            f"vtune vtune 0 {vdd / 2}",
+            "* vtune through the loop filter, its input held by the source as the pump holds it at these time scales",
+            f"vtune tune_in 0 {vdd / 2}",
+            f"{FILTER} tune_in vtune hold v_mid vdd 0 lpf",
             *[f"vband{bit} band{bit} 0 {vdd * value}" for bit, value in enumerate(bits)],
             "* bias, en tied high through the logic's output resistance",
             "xren vdd en 0 rppd w=2u l=1.5u b=0",
@@ -134,11 +146,14 @@ class Bench:
         log(f"{name} took {cpu:.0f} s of CPU")
         return text
 
-    def transient(self, name, stop, kick=None):
-        """Run the oscillator, with an optional PWL kick source into outp."""
+    def transient(self, name, stop, kick=None, opposed=False):
+        """Run the oscillator, with an optional PWL kick source into outp and, if opposed, the same out of outn."""
         body = [*self.circuit(), ".option method=trap", f".ic v(outp)={0.5 * self.vdd + 0.1:.4f} v(outn)={0.5 * self.vdd - 0.1:.4f}"]
         if kick:
-            body.append("ikick 0 outp pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in kick) + ")")
+            wave = "pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in kick) + ")"
+            body.append(f"ikick 0 outp {wave}")
+            if opposed:
+                body.append(f"ikick_n outn 0 {wave}")
         data = self.folder / f"{name}.txt"
         self.ngspice(name, body, [
             "save v(outp) v(outn)",
@@ -174,7 +189,7 @@ class Bench:
 
     def measure(self):
         """Run the kicks and the bias-point .noise, and return the estimate without printing figures."""
-        log(f"corner {self.corner}, band {BAND}, vtune {self.vdd / 2:.3f} V")
+        log(f"corner {self.corner}, band {BAND}, vtune {self.vdd / 2:.3f} V at the loop filter's input")
 
         # run the unkicked reference
         period_guess = 1 / F_NOMINAL
@@ -198,9 +213,7 @@ class Bench:
         first = 20
         kick_times = np.array([reference[first + SPACING * k] + period * (k + 0.25) / KICKS for k in range(KICKS)])
         peak = 2 * charge / width
-        points = [(0.0, 0.0)]
-        for moment in kick_times:
-            points += [(moment - width / 2, 0.0), (moment, peak), (moment + width / 2, 0.0)]
+        points = pulse_train(kick_times, width, peak)
 
         # end with a steady current, whose frequency shift checks c0
         points += [(kicks_end, 0.0), (kicks_end + 1e-9, DC_CURRENT), (stop, DC_CURRENT)]
@@ -223,33 +236,55 @@ class Bench:
         if response.taus[0] > 0.5 * (kicks_end - kick_times[0]):
             log("warning: the slow mode is long against the run, so its share of each kick is extrapolated")
 
+        # kick outp and outn in opposition, without the steady current
+        # Half as many kicks and a run that ends after the tail keep its cost near half the
+        # kicked run's, because only c0 by kick type is wanted from it.
+        opposed_times = np.array([reference[first + SPACING * k] + period * (k + 0.25) / DIFFERENTIAL_KICKS
+                                  for k in range(DIFFERENTIAL_KICKS)])
+        opposed_end = START + (DIFFERENTIAL_KICKS * SPACING + 30) * period_guess * 1.2 + TAIL
+        opposed_time, opposed_p, opposed_n = self.transient("kicked_differential", opposed_end,
+                                                            pulse_train(opposed_times, width, peak), opposed=True)
+        opposed_edges = isf.edges_of(opposed_time, opposed_p, opposed_n, START)
+        opposed, _, opposed_response = isf.extract_isf(opposed_edges, reference, opposed_times, charge, q_max, SETTLE,
+                                                       SLOW_MODES)
+        differential_series = isf.fourier(opposed)
+        c0_common, misfit = kick_split(series, differential_series)
+        log(f"c0 by kick type: {series.c0:.3f} into outp alone, {differential_series.c0:.3f} differential, "
+            f"{c0_common:.3f} common-mode (from the other two by superposition)")
+        log(f"differential kicks: fit misses by {opposed_response.residual * 1e15:.2f} fs rms; their ISF is "
+            f"{100 * misfit:.1f} % rms off Gamma_p(x) - Gamma_p(x + pi), the mirror that the noise estimate assumes")
+
         # hold the tank at bias points over one cycle and gather the device noise
         bias_phases = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
         cycle_start = reference[first - 2]
         moments = cycle_start + bias_phases / (2 * math.pi) * period
         bias = list(zip(np.interp(moments, time, outp), np.interp(moments, time, outn)))
         blocks = self.noise(bias)
-        white, flicker, names = self.sources(blocks, len(bias))
-        carrier_band = isf.cyclostationary(series, bias_phases, white, flicker, q_max, OFFSET)
+
+        # leave out the loop filter's devices
+        # The phase-domain model counts the filter resistors as its own source, so keeping them
+        # here would count them twice. The estimate with them is logged for comparison.
+        kept = without_filter(blocks)
+        with_filter = noise_estimate(series, bias_phases, blocks, q_max)[1]
+        carrier_band, estimate, flicker_shares, offset_shares = noise_estimate(series, bias_phases, kept, q_max)
+        log(f"loop filter ({FILTER}) left out of the estimate: {estimate.total_dbc:.2f} dBc/Hz without its devices, "
+            f"{with_filter.total_dbc:.2f} with them")
 
         # rank the flicker sources by their share of the 1/f^3 part
-        gamma_p, gamma_n = series(bias_phases), series(bias_phases + math.pi)
-        shares = [float(np.mean(gamma_p * into_p + gamma_n * into_n)) ** 2 for into_p, into_n in flicker]
-        for share, name in sorted(zip(shares, names), reverse=True)[:4]:
-            log(f"flicker source {name}: {100 * share / sum(shares):.0f} % of the 1/f^3 part")
+        total = sum(share for share, _ in flicker_shares)
+        for share, name in sorted(flicker_shares, reverse=True)[:4]:
+            log(f"flicker source {name}: {100 * share / total:.0f} % of the 1/f^3 part")
 
-        # add the thermal noise at the offset that reaches the phase through c0
-        parts = baseband_parts(blocks, len(bias))
-        excess = baseband_excess(series, bias_phases, [part for _, part in parts])
-        estimate = with_baseband(carrier_band, sum(excess), q_max)
+        # rank the thermal noise at the offset that reaches the phase through c0
         log(f"white part {carrier_band.white_dbc:.2f} dBc/Hz from the carrier band, {estimate.white_dbc:.2f} with the "
             f"thermal noise at the offset; 1/f^3 corner {carrier_band.corner / 1e3:.0f} kHz against the first")
-        for share, (name, _) in sorted(zip(excess, parts), key=lambda pair: pair[0], reverse=True)[:4]:
+        excess = sum(share for share, _ in offset_shares)
+        for share, name in sorted(offset_shares, reverse=True)[:4]:
             if share > 0:
-                log(f"offset source {name}: {100 * share / sum(excess):.0f} % of the thermal part at the offset")
+                log(f"offset source {name}: {100 * share / excess:.0f} % of the thermal part at the offset")
 
         return Measurement(self.frequency, amplitude, node_capacitance, series.rms, series.c0, fast_series.c0, c0_dc,
-                           response.taus[0], estimate, dbc(sum(excess), q_max, OFFSET))
+                           differential_series.c0, c0_common, response.taus[0], estimate, dbc(excess, q_max, OFFSET))
 
     def run(self):
         found = self.measure()
@@ -263,6 +298,8 @@ class Bench:
         print(f"c0 = {found.c0:.4f}")
         print(f"c0_fast = {found.c0_fast:.4f}")
         print(f"c0_dc = {found.c0_dc:.4f}")
+        print(f"c0_differential = {found.c0_differential:.4f}")
+        print(f"c0_common = {found.c0_common:.4f}")
         print(f"slow_tau_ns = {found.slow_tau * 1e9:.2f}")
         print(f"abs_c0 = {abs(found.c0):.4f}")
         print(f"pn_white_1mhz_dbc = {estimate.white_dbc:.2f}")
@@ -271,7 +308,8 @@ class Bench:
         print(f"pn_flicker_1mhz_dbc = {estimate.flicker_dbc:.2f}")
         print(f"pn_1mhz_dbc = {estimate.total_dbc:.2f}")
         print(f"fcorner_khz = {estimate.corner / 1e3:.2f}")
-        log(f"figures are estimates for {self.netlist}: ISF from charge kicks, device noise from .noise at the bias points")
+        log(f"figures are estimates for {self.netlist}: ISF from charge kicks, device noise from .noise at the bias "
+            f"points without the loop filter's devices")
         log(f"{self.cpu:.0f} s of CPU in ngspice")
 
     @staticmethod
@@ -326,6 +364,78 @@ class Bench:
         if not flicker:
             raise ValueError("no device reported flicker noise")
         return white, flicker, names
+
+
+def pulse_train(times, width, peak):
+    """PWL points of triangular current pulses of the given width and peak, one centred on each time."""
+    points = [(0.0, 0.0)]
+    for moment in times:
+        points += [(moment - width / 2, 0.0), (moment, peak), (moment + width / 2, 0.0)]
+    return points
+
+
+def in_filter(name):
+    """Whether a noise entry belongs to a device inside the loop filter instance."""
+    return FILTER in name.removeprefix("onoise_").split(".")[1:]
+
+
+def without_filter(blocks):
+    """The noise blocks without the loop filter's entries, each total reduced by their power."""
+    kept = {}
+    for key, block in blocks.items():
+        if "onoise_spectrum" not in block:
+            raise ValueError(f"noise block {key} has no total")
+        total = block["onoise_spectrum"] ** 2
+        removed = sum(block[name] ** 2 for name in isf.device_totals(block) if in_filter(name))
+        if removed > total * (1 + 1e-6):
+            raise ValueError(f"the loop filter's devices exceed the total of noise block {key}")
+        kept[key] = {name: value for name, value in block.items() if not in_filter(name)}
+        kept[key]["onoise_spectrum"] = math.sqrt(max(total - removed, 0.0))
+    return kept
+
+
+def noise_estimate(series, bias_phases, blocks, q_max):
+    """Carrier-band estimate, the estimate with the thermal noise at the offset, and the shares by source.
+
+    Flicker shares are (share, device) of the 1/f^3 part and offset shares (share, part) of the
+    thermal density that c0 adds at the offset.
+    """
+    count = len(bias_phases)
+    white, flicker, names = Bench.sources(blocks, count)
+    carrier_band = isf.cyclostationary(series, bias_phases, white, flicker, q_max, OFFSET)
+
+    # weigh each flicker source by the mean of its effective ISF
+    gamma_p, gamma_n = series(bias_phases), series(bias_phases + math.pi)
+    flicker_shares = [(float(np.mean(gamma_p * into_p + gamma_n * into_n)) ** 2, name)
+                      for (into_p, into_n), name in zip(flicker, names)]
+
+    # add the thermal noise at the offset that reaches the phase through c0
+    parts = baseband_parts(blocks, count)
+    excess = baseband_excess(series, bias_phases, [part for _, part in parts])
+    estimate = with_baseband(carrier_band, sum(excess), q_max)
+    return carrier_band, estimate, flicker_shares, [(share, name) for share, (name, _) in zip(excess, parts)]
+
+
+def kick_split(single, differential, points=64):
+    """c0 for common-mode kicks and the differential ISF's rms misfit to the mirror of the single-node one.
+
+    A kick into p alone is half a common-mode kick (the same charge into both nodes) and half a
+    differential one, so c0_common = 2 c0 - c0_differential. A symmetric core gives a
+    differential ISF of Gamma_p(x) - Gamma_p(x + pi), and the misfit is the rms difference
+    from it as a share of the differential ISF's rms, over the harmonics that both series hold.
+    """
+    x = 2 * math.pi * np.arange(points) / points
+    harmonics = min(single.c.size, differential.c.size)
+    single = isf.Fourier(single.c[:harmonics], single.theta[:harmonics], single.rms)
+    measured = isf.Fourier(differential.c[:harmonics], differential.theta[:harmonics], differential.rms)(x)
+    mirror = single(x) - single(x + math.pi)
+    if not np.all(np.isfinite(measured)) or not np.all(np.isfinite(mirror)):
+        raise ValueError("an ISF series is not finite")
+    scale = math.sqrt(float(np.mean(measured ** 2)))
+    if not scale > 0:
+        raise ValueError("the differential kicks left no phase response")
+    misfit = math.sqrt(float(np.mean((measured - mirror) ** 2))) / scale
+    return 2 * single.c0 - differential.c0, misfit
 
 
 def signed_amplitudes(blocks, count, band, name):
@@ -406,7 +516,7 @@ PN_CORNERS = ("typ", "slow")
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     if corner not in PN_CORNERS and os.environ.get("KAHTI_NOISE_CORNERS") != "all":
-        # No row of this bench is judged here and a run costs about 23 CPU-minutes, so CI leaves it
+        # No row of this bench is judged here and a run costs about 16 CPU-minutes, so CI leaves it
         # out; make noise-corners runs it at every corner.
         log(f"not run at {corner}: no pn row is judged at this corner (rows at {', '.join(PN_CORNERS)}); "
             "make noise-corners runs it")

@@ -6,6 +6,7 @@
 .include "$ROOT/ip/bias.sp"
 .include "$ROOT/ip/cml_div2.sp"
 .include "$ROOT/ip/outbuf.sp"
+.include "$ROOT/ip/lpf.sp"
 
 * supplies, split to measure each block's current
 vdd vdd 0 {vdd}
@@ -22,12 +23,12 @@ xcp_in i_cp i_cp 0 0 sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u ps=
 xdiv2_in i_cml2 i_cml2 0 0 sg13_lv_nmos w=2.5u l=0.2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 xc2c_in i_c2c i_c2c 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* tuning voltage
-* Feed vtune through a few hundred ohms, as the loop filter's C2 holds it at these
-* time scales. A larger resistor lets the varactors' rectified charge move vtune for
-* several nanoseconds after start-up.
+* tuning voltage through the loop filter
+* The source drives the filter input as the pump holds it at these time scales, so
+* vtune sees R3 and carries the tank's ripple at twice the carrier as in the loop.
+* Every run starts from its operating point, which puts C1 at the tuning voltage.
 vtune vts 0 dc 0.6
-xrtune vts vtune 0 rppd w=2u l=3u b=0
+xlpf vts vtune hold v_mid vdd 0 lpf
 
 * band bits through the logic's output resistance
 vbit0 bs0 0 dc 0
@@ -63,9 +64,11 @@ xcsern sern 0 cap_cmim w=9u l=9u
 ikick 0 outp pulse(0 200u 20p 10p 10p 20p 1)
 
 .option method=trap
-.save v(outp) v(outn) v(serp) v(sern) i(vddcore) i(vddbuf)
+.save v(outp) v(outn) v(serp) v(sern) v(vtune) i(vddcore) i(vddbuf)
 
 .control
+set num_threads=1
+
 * sweep every band over seven points of the tuning window
 * Each point runs 6 ns at 2.8 ps (50 steps a cycle at 7 GHz). The post script
 * measures over the last 2 ns. The bank and varactor bias nodes still drift with a
@@ -87,7 +90,7 @@ foreach band 0 1 2 3 4 5 6 7
     let vt = vlow + $index*(vhigh - vlow)/6
     alter vtune dc = $&vt
     tran 2.8p 6n 0 2.8p
-    wrdata vco_b{$band}_{$index}.dat v(outp) v(outn) v(serp) v(sern) i(vddcore) i(vddbuf)
+    wrdata vco_b{$band}_{$index}.dat v(outp) v(outn) v(serp) v(sern) i(vddcore) i(vddbuf) v(vtune)
     echo "{$band} {$index} $&vt" >> vco_points.txt
     destroy all
   end

@@ -6,6 +6,7 @@
 .include "$ROOT/ip/bias.sp"
 .include "$ROOT/ip/cml_div2.sp"
 .include "$ROOT/ip/outbuf.sp"
+.include "$ROOT/ip/lpf.sp"
 
 * supplies
 vdd vdd 0 {vdd}
@@ -22,12 +23,12 @@ xcp_in i_cp i_cp 0 0 sg13_lv_nmos w=10u l=1u ng=4 ad=1.7p as=2.55p pd=11.36u ps=
 xdiv2_in i_cml2 i_cml2 0 0 sg13_lv_nmos w=2.5u l=0.2u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 xc2c_in i_c2c i_c2c 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* tuning voltage
-* Feed vtune through a few hundred ohms, as the loop filter's C2 holds it at these
-* time scales. A larger resistor lets the varactors' rectified charge move vtune for
-* several nanoseconds after start-up.
+* tuning voltage through the loop filter
+* The source drives the filter input as the pump holds it at these time scales, so
+* vtune sees R3 and carries the tank's ripple at twice the carrier as in the loop.
+* Every run starts from its operating point, which puts C1 at the tuning voltage.
 vtune vts 0 dc 0.6
-xrtune vts vtune 0 rppd w=2u l=3u b=0
+xlpf vts vtune hold v_mid vdd 0 lpf
 
 * band bits through the logic's output resistance
 vbit0 bs0 0 dc 0
@@ -66,6 +67,8 @@ ikick 0 outp pulse(0 200u 20p 10p 10p 20p 1)
 .save v(outp) v(outn)
 
 .control
+set num_threads=1
+
 * sweep every band over the window at both ends of the temperature range
 * Each point runs 6 ns and the post script measures over the last 2 ns, as in
 * the vco bench.

@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from kahti import tuning, waves
+from kahti import lockmeas, tuning, waves
 
 TARGET = 6.4e9
 SETTLED = 4e-9
 BANDS = 8
-NAMES = ["outp", "outn", "serp", "sern", "icore", "ibuf"]
+NAMES = ["outp", "outn", "serp", "sern", "icore", "ibuf", "vtune"]
 
 
 def figure(name, value):
@@ -27,6 +27,12 @@ def read_points(folder):
     return rows
 
 
+def ripple_2f0(time, vtune, frequency):
+    """Peak amplitude of vtune at twice the carrier over whole periods after SETTLED."""
+    periods = np.floor(2 * frequency * (time[-1] - SETTLED))
+    return lockmeas.harmonic_amplitude(time, vtune, 2 * frequency, SETTLED, SETTLED + periods / (2 * frequency))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -35,12 +41,13 @@ def main():
     # measure every point
     rows = read_points(folder)
     curves, amplitudes, swings, core_current, buffer_current = [], [], [], [], []
+    ripples, shifts = [], []
     for band in range(BANDS):
         points = rows[rows[:, 0] == band]
         if len(points) < 7:
             raise tuning.TuningError(f"band {band} has {len(points)} points, not 7")
         points = points[np.argsort(points[:, 2])]
-        frequencies = []
+        frequencies, band_ripples = [], []
         for _, index, vtune in points:
             data = waves.read_wrdata(folder / f"vco_b{band}_{int(index)}.dat", NAMES)
             time, outp = data["outp"]
@@ -51,7 +58,10 @@ def main():
             settled = time >= SETTLED
             core_current.append(-np.mean(data["icore"][1][settled]))
             buffer_current.append(-np.mean(data["ibuf"][1][settled]))
+            band_ripples.append(ripple_2f0(time, data["vtune"][1], frequency))
+            shifts.append(lockmeas.window_mean(time, data["vtune"][1], SETTLED, time[-1]) - vtune)
         curves.append((points[:, 2], np.array(frequencies)))
+        ripples.append(band_ripples)
         print(f"band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in frequencies) + " GHz", flush=True)
 
     # coverage and overlap
@@ -63,6 +73,10 @@ def main():
     # swing at the serializer input, every band and tuning point
     figure("out_swing_mvpp", 1e3 * min(swings))
     figure("amp_min_v", min(amplitudes))
+
+    # ripple at twice the carrier on vtune, and the mean's shift from the source
+    figure("ripple_2f0_max_mv", 1e3 * np.max(ripples))
+    figure("vtune_shift_max_mv", 1e3 * max(shifts, key=abs))
 
     # fine range of each band and the residual of the band search
     middles = np.array([tuning.frequency_at(v, f, v_mid) for v, f in curves])
@@ -96,6 +110,8 @@ def main():
     figure("preset_band", preset)
     figure("fmid_preset_ghz", middles[preset] / 1e9)
     figure("kvco_mid_mhz_per_v", abs(tuning.slope_at(*curves[preset], v_mid)) / 1e6)
+    middle = int(np.argmin(np.abs(curves[preset][0] - v_mid)))
+    figure("ripple_2f0_mid_mv", 1e3 * ripples[preset][middle])
 
     # supply of the core and the buffer
     figure("core_ma", 1e3 * np.mean(core_current))

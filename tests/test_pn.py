@@ -103,3 +103,69 @@ def test_garbled_part_fails():
 def test_short_part_fails():
     with pytest.raises(ValueError):
         pn.baseband_excess(series(), PHASES, [(flat(1e-11)[:4], flat(1e-11), flat(0.0), flat(0.0))])
+
+
+def filter_block():
+    return {
+        "frequency": 1e6,
+        "onoise_n.xvco.xmn1.nsg13_lv_nmos": 4e-12,
+        "onoise_n.xvco.xmn1.nsg13_lv_nmos_idid": 4e-12,
+        "onoise_n.xlpf.xr3.nr1": 3e-12,
+        "onoise_n.xlpf.xr3.nr1_body thermal noise": 3e-12,
+        "onoise_spectrum": 5e-12,
+    }
+
+
+def test_filter_left_out_of_the_total():
+    print("a 3 pA filter resistor leaves 4 pA of a 5 pA total, and none of its entries")
+    kept = pn.without_filter({(0, "p", "flicker"): filter_block()})[(0, "p", "flicker")]
+    assert kept["onoise_spectrum"] == pytest.approx(4e-12, rel=1e-9)
+    assert sorted(kept) == ["frequency", "onoise_n.xvco.xmn1.nsg13_lv_nmos", "onoise_n.xvco.xmn1.nsg13_lv_nmos_idid",
+                            "onoise_spectrum"]
+    assert pn.in_filter("onoise_n.xlpf.xrz.nr1") and not pn.in_filter("onoise_n.xvco.xlpfx.nr1")
+
+
+def test_filter_above_the_total_fails():
+    print("a filter device stronger than the whole block is a garbled log")
+    block = filter_block()
+    block["onoise_n.xlpf.xr3.nr1"] = 6e-12
+    with pytest.raises(ValueError):
+        pn.without_filter({(0, "p", "white"): block})
+    del block["onoise_spectrum"]
+    with pytest.raises(ValueError):
+        pn.without_filter({(0, "p", "white"): block})
+
+
+def test_kick_split_of_a_mirrored_core():
+    print("a symmetric core: no c0 from differential kicks, twice the single-node c0 from common-mode ones")
+    single = isf.Fourier(np.array([0.3, 1.0, 0.2]), np.array([0.0, 0.1, 0.5]), 0.0)
+    mirrored = isf.Fourier(np.array([0.0, 2.0, 0.0]), np.array([0.0, 0.1, 0.0]), 0.0)
+    common, misfit = pn.kick_split(single, mirrored)
+    assert common == pytest.approx(0.6, rel=1e-9)
+    assert misfit == pytest.approx(0.0, abs=1e-9)
+
+
+def test_kick_split_of_an_unequal_core():
+    print("c0 of 0.1 from differential kicks leaves 0.5 to common-mode ones and a 0.05 offset off the mirror")
+    single = isf.Fourier(np.array([0.3, 1.0, 0.2]), np.array([0.0, 0.1, 0.5]), 0.0)
+    unequal = isf.Fourier(np.array([0.1, 2.0, 0.0]), np.array([0.0, 0.1, 0.0]), 0.0)
+    common, misfit = pn.kick_split(single, unequal)
+    assert common == pytest.approx(0.5, rel=1e-9)
+    assert misfit == pytest.approx(0.05 / math.sqrt(0.05 ** 2 + 2), rel=1e-6)
+
+
+def test_kick_split_of_a_garbled_series_fails():
+    single = isf.Fourier(np.array([0.3, 1.0, 0.2]), np.array([0.0, 0.1, 0.5]), 0.0)
+    with pytest.raises(ValueError):
+        pn.kick_split(single, isf.Fourier(np.array([0.1, float("nan")]), np.array([0.0, 0.0]), 0.0))
+    with pytest.raises(ValueError):
+        pn.kick_split(single, isf.Fourier(np.array([0.0, 0.0]), np.array([0.0, 0.0]), 0.0))
+
+
+def test_kick_split_compares_common_harmonics():
+    print("a third harmonic that the differential series cannot hold leaves no misfit")
+    single = isf.Fourier(np.array([0.3, 1.0, 0.2, 0.1]), np.array([0.0, 0.1, 0.5, 0.2]), 0.0)
+    mirrored = isf.Fourier(np.array([0.0, 2.0, 0.0]), np.array([0.0, 0.1, 0.0]), 0.0)
+    common, misfit = pn.kick_split(single, mirrored)
+    assert common == pytest.approx(0.6, rel=1e-9)
+    assert misfit == pytest.approx(0.0, abs=1e-9)

@@ -9,12 +9,13 @@ in `model/kahti/isf.py`, the bench in `benches/pn.py` and the tests in `tests/te
 ## Running the bench
 
 The bench is a command bench. Add it to a configuration whose cells hold `vco_core`, `cap_bank`,
-`cml_div2` and `outbuf`, with `ip/coil.sp` in `[spice] include`, and run it through signoff:
+`cml_div2`, `lpf` and `outbuf`, with `ip/coil.sp` in `[spice] include`, and run it through signoff:
 
     signoff sim build/dev/pn.toml pn --corner typ
 
-It takes about four minutes a corner on an idle machine, and up to ten when every core is busy. The
-oscillator runs at band 3 with vtune at VDD/2 and 100 uA into each bias pin. It drives the first
+It takes about 16 CPU-minutes a corner, of which the differential kicks take 3. The
+oscillator runs at band 3 with VDD/2 at the loop filter's input, so vtune reaches the varactors
+through R3 and carries the ripple at twice the carrier as in the loop. It drives the first
 divider and the output buffer, each with its own estimated load, as in the loop. When a cell of the
 load is missing from the netlist, a cap_cmim of about 25 fF stands in for its input.
 
@@ -26,6 +27,8 @@ load is missing from the netlist, a cap_cmim of about 25 fF stands in for its in
 | `abs_c0`, `c0` | DC term of the ISF of outp, with and without its sign |
 | `c0_fast` | c0 of the fast step alone, without the slow mode |
 | `c0_dc` | c0 from the frequency shift of a steady current, as a check |
+| `c0_differential` | c0 from equal and opposite kicks into outp and outn |
+| `c0_common` | c0 for equal kicks into both nodes, 2 c0 - c0_differential |
 | `slow_tau_ns` | time constant of the slow mode found in the kick fit |
 | `gamma_rms`, `c_node_ff` | rms of the ISF, node capacitance used in q_max |
 | `freq_ghz`, `amp_diff_mv` | frequency and differential peak amplitude |
@@ -47,13 +50,19 @@ load is missing from the netlist, a cap_cmim of about 25 fF stands in for its in
 5. The same transient ends with a steady 20 uA into outp. The frequency shift that it leaves gives
    c0 a second time, since dphi/dt = (c0/2) I / q_max. The bench warns when the two differ by more
    than 20 %.
-6. outp and outn are held by ideal sources at 16 points of one reference cycle. At each point a
+6. A third transient kicks outp and outn in opposition, 12 kicks with the same charge and
+   spacing, and gives `c0_differential` in the same way. A kick into outp alone is half a
+   common-mode kick and half a differential one, so `c0_common` follows by superposition. The log
+   also gives how far the differential ISF is from Gamma_p(x) - Gamma_p(x + pi).
+7. outp and outn are held by ideal sources at 16 points of one reference cycle. At each point a
    .noise run reads the short-circuit current into outp, into outn and across them through
    noiseless current probes, at the oscillation frequency (white part) and at 1 MHz (flicker part,
    device by device).
-7. The node outn has the mirror ISF, Gamma_n(x) = Gamma_p(x + pi). The white densities are weighted
+8. The node outn has the mirror ISF, Gamma_n(x) = Gamma_p(x + pi). The white densities are weighted
    by Gamma squared and averaged over the cycle. Each device's flicker amplitude into both nodes is
    weighted by Gamma and averaged, so each device gets its own effective c0.
+9. The loop filter's devices are left out of the sums, because the phase-domain model counts the
+   filter resistors as its own source. The log gives the estimate with them for comparison.
 
 ## Definitions
 
