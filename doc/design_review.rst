@@ -247,9 +247,12 @@ Findings of the second round
      - vtune carries about 75 mV at twice the carrier in the locked loop, while the pn and vco
        benches hold vtune stiffly.
      - serious
-     - Not built yet (pending). The loop bench prints the 2f0 amplitude on vtune
-       (``ripple_2f0_mv``: 77, 39 and 75 mV at typ, slow and fast).
-     - The pn and vco benches still drive vtune from a low impedance.
+     - The vco, vco_drift and pn benches feed vtune through the loop filter. No gate capacitor is
+       drawn, because 0.2 pF already takes the margin at fast to 54.0° (``doc/notes/vtune-gate-capacitor.md``).
+     - ``vco`` bench at typ: 73.6 mV of 2f0 ripple at band 3 and v_mid (``ripple_2f0_mid_mv``), every
+       band point within 0.04 % of the stiff feed. ``pn`` bench at typ: −103.6 dBc/Hz at 1 MHz, 0.8 dB
+       above the stiff feed (estimates). Gate capacitors of 0.2 to 1 pF in scratch runs at typ and
+       the model bench at fast (schematic).
 
 Cases of the drawn core
 -----------------------

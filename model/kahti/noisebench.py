@@ -446,9 +446,9 @@ def run_pn(folder, header, netlist, vdd, corner="?"):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # The bench stops on a failed run by SystemExit, which a caller that goes on must see as an error.
-    # The steady-current check of c0 is the pn bench's own and is left out here.
+    # The checks of c0 by a steady current and by differential kicks are the pn bench's own.
     try:
-        found = module.Bench(folder, header, netlist, vdd, corner).measure(steady_check=False)
+        found = module.Bench(folder, header, netlist, vdd, corner).measure(checks=False)
     except SystemExit as stop:
         raise NoiseError(f"the pn measurement failed: {stop}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
