@@ -137,8 +137,8 @@ numbered P1 to P3 to keep them apart from the second round below.
      - The model runs at the smallest and largest K_vco over the reachable lock range of every
        band that can hold lock, and reports the worst margin and the crossover farthest from
        4 MHz.
-     - ``model`` bench at typ, slow and fast: the worst margin is 57.9°, 58.8° and 56.3° and the crossover farthest from 4 MHz is 4.87, 4.92
-       and 4.43 MHz at typ, slow and fast (schematic, CI run).
+     - ``model`` bench at typ, slow and fast: the worst margin is 58.2°, 58.6° and 56.4° and the crossover farthest from 4 MHz is 4.67, 4.97
+       and 4.42 MHz at typ, slow and fast (schematic, CI run).
 
 Findings of the second round
 ----------------------------
@@ -182,10 +182,10 @@ Findings of the second round
      - The model carries R3, the varactor capacitance, the sense branch and the oscillator's
        slow share. C2 removed, sense branch 500 kΩ into 0.1 pF, I_cp 150 µA, R and C1 at
        8.9 kΩ and 19.9 pF (``doc/notes/loop-recentring.md``).
-     - ``model`` bench at every corner and both K_vco ends: margin 58.4° / 58.0° at typ, 59.8° / 59.2° at slow and 56.3° / 56.8° at fast at
-       the lowest / highest K_vco, crossover 3.78 to 4.92 MHz over every corner (schematic, CI
-       run). The specification's 55° is met everywhere. The plan's 57° is missed at fast by 0.7°,
-       and its 4.9 MHz at slow by 0.02 MHz.
+     - ``model`` bench at every corner and both K_vco ends: margin 58.6° / 58.4° at typ, 59.9° / 59.1° at slow and 56.4° / 56.9° at fast at
+       the lowest / highest K_vco, crossover 3.77 to 4.97 MHz over every corner (schematic, CI
+       run). The specification's 55° is met everywhere. The plan's 57° is missed at fast by 0.6°,
+       and its 4.9 MHz at slow by 0.07 MHz.
    * - 14
      - The lock error was the static offset alone, and the pump bench's fb came from a kit
        inverter.
@@ -193,7 +193,7 @@ Findings of the second round
      - The loop bench prints the mean offset, the residual about it and the vtune drift. The
        pump bench takes fb from the real TSPC stage with its ÷4 load. The detector's static
        offset is trimmed in the PFD (``doc/notes/pfd-offset-trim.md``).
-     - ``loop`` bench: lock error 4.9 / 12.8 / 10.8 ps, mean offset 1.7 / 4.9 / 6.9 ps, residual 3.2 / 7.9 / 4.7 ps and vtune drift 1565 / 972 / 4931 µV over the last 20
+     - ``loop`` bench: lock error 5.9 / 17.4 / 5.6 ps, mean offset 5.1 / 9.0 / 4.0 ps, residual 1.2 / 8.4 / 1.6 ps and vtune drift 2011 / 983 / 2392 µV over the last 20
        cycles at typ / slow / fast, 0.3 µs settling run with the pump enabled about 75 ns into the run, and 320 cycles
        at every corner (schematic, CI run; ``doc/notes/loop-count-window.md``). ``pump`` bench: nominal static error 0.3, 6.6 and 11.3 ps at typ, slow and fast, at most 26.7 ps
        over ten mismatch samples at typ, worst spur −56.5 dBc (slow).
@@ -202,8 +202,8 @@ Findings of the second round
      - serious
      - Tail gate filtered (150 kΩ, 12 pF, bypassed by hold). The common-mode conversion was
        not reduced, so the c0 stretch row stays missed (pending).
-     - ``pn`` bench: 1/f³ corner 114.4 kHz at typ and 98.0 kHz at slow, L(1 MHz) −104.4 and −106.4 dBc/Hz,
-       c0 0.334 and 0.268 (estimates). Not run at fast.
+     - ``pn`` bench: 1/f³ corner 126.1 kHz at typ and 110.8 kHz at slow, L(1 MHz) −103.6 and −106.3 dBc/Hz,
+       c0 0.345 and 0.257, c0 of differential kicks 0.004 and −0.003 (estimates, vtune through the loop filter). Not run at fast.
    * - 16
      - In lock every other clk_log edge fell within 0.1 ns of a clk_mon edge, so the lock
        detector could latch the near stream.
@@ -233,16 +233,20 @@ Findings of the second round
      - The closed-loop −3 dB bandwidth is about 1.5 times the crossover.
      - minor
      - The row judges the open-loop crossover, and the model bench prints both.
-     - ``model`` bench figures ``bw_mhz`` and the closed-loop bandwidth range: crossover 4.87, 4.92 and 4.43 MHz against a closed-loop −3 dB bandwidth of 6.8 to 8.2,
-       6.3 to 8.3 and 6.3 to 7.4 MHz at typ, slow and fast.
+     - ``model`` bench figures ``bw_mhz`` and the closed-loop bandwidth range: crossover 4.67, 4.97 and 4.42 MHz against a closed-loop −3 dB bandwidth of 6.5 to 7.8,
+       6.4 to 8.4 and 6.2 to 7.4 MHz at typ, slow and fast.
    * - 20
      - CI took 43.5 to 48 minutes and up to 205 CPU-minutes.
      - minor
      - The loop bench is listed first. A pump mismatch sample runs only its static error. The
        model's jitter estimate runs at typ and the pn bench at typ and slow, where rows judge
-       them.
-     - A clean-clone run of ``.ci/run`` took 40.6 minutes of wall time and 173 CPU-minutes (user and
-       system time of the whole run), with both configurations ending SIGNOFF OPEN.
+       them. The drift bench sweeps only the bands near 6.4 GHz, and the model's noise run leaves
+       out the pn bench's checks of c0.
+     - A clean-clone run of ``.ci/run`` took 47.7 minutes of wall time and 212.5 CPU-minutes (user and
+       system time of the whole run), with both configurations ending SIGNOFF OPEN. Other
+       simulations shared the machine during that run, and the pump bench, which did not change,
+       took 265 to 278 s a corner against 180 s in the earlier 173-minute run on an idle machine.
+       The 200-minute budget is not shown met until a run on an idle machine.
    * - 21
      - vtune carries about 75 mV at twice the carrier in the locked loop, while the pn and vco
        benches hold vtune stiffly.
