@@ -197,8 +197,7 @@ class Bench:
         log(f"corner {self.corner}, band {BAND}, vtune {self.vdd / 2:.3f} V at the loop filter's input")
 
         # run the unkicked reference
-        period_guess = 1 / F_NOMINAL
-        kicks_end = START + (KICKS * SPACING + 30) * period_guess * 1.2 + TAIL
+        kicks_end = kick_run_end(KICKS)
         stop = kicks_end + DC_RUN if checks else kicks_end
         time, outp, outn = self.transient("reference", stop)
         reference = isf.edges_of(time, outp, outn, START)
@@ -216,7 +215,7 @@ class Bench:
         charge = KICK_SHARE * c_estimate * amplitude / 2
         width = period / 40
         first = 20
-        kick_times = np.array([reference[first + SPACING * k] + period * (k + 0.25) / KICKS for k in range(KICKS)])
+        kick_times = kick_moments(reference, period, first, KICKS)
         peak = 2 * charge / width
         points = pulse_train(kick_times, width, peak)
 
@@ -247,10 +246,8 @@ class Bench:
         # kicked run's, because only c0 by kick type is wanted from it.
         c0_differential = c0_common = math.nan
         if checks:
-            opposed_times = np.array([reference[first + SPACING * k] + period * (k + 0.25) / DIFFERENTIAL_KICKS
-                                      for k in range(DIFFERENTIAL_KICKS)])
-            opposed_end = START + (DIFFERENTIAL_KICKS * SPACING + 30) * period_guess * 1.2 + TAIL
-            opposed_time, opposed_p, opposed_n = self.transient("kicked_differential", opposed_end,
+            opposed_times = kick_moments(reference, period, first, DIFFERENTIAL_KICKS)
+            opposed_time, opposed_p, opposed_n = self.transient("kicked_differential", kick_run_end(DIFFERENTIAL_KICKS),
                                                                 pulse_train(opposed_times, width, peak), opposed=True)
             opposed_edges = isf.edges_of(opposed_time, opposed_p, opposed_n, START)
             opposed, _, opposed_response = isf.extract_isf(opposed_edges, reference, opposed_times, charge, q_max, SETTLE,
@@ -373,6 +370,16 @@ class Bench:
         if not flicker:
             raise ValueError("no device reported flicker noise")
         return white, flicker, names
+
+
+def kick_run_end(count):
+    """End of a run that holds `count` kicks SPACING cycles apart and the tail after them."""
+    return START + (count * SPACING + 30) / F_NOMINAL * 1.2 + TAIL
+
+
+def kick_moments(reference, period, first, count):
+    """Kick times from reference edge `first` on, SPACING cycles apart, stepping over one cycle."""
+    return np.array([reference[first + SPACING * k] + period * (k + 0.25) / count for k in range(count)])
 
 
 def pulse_train(times, width, peak):
