@@ -38,8 +38,11 @@ noise: $(DEPS)
 plots: loop tuning noise
 
 # draw vco_core and cap_bank in Magic from the kit's generators (GDS in build/layout)
+# Magic goes on after a Tcl error, so the old GDS is removed first and each cell's GDS is checked.
 layout:
+	rm -rf build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null
+	test -s build/layout/cap_bank.gds && test -s build/layout/vco_core.gds
 
 # DRC, LVS and extraction of the drawn cells
 layout-check: layout
