@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/kahti.sim
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all deps loop tuning noise plots logic model noise-corners crossings test unit signoff behavioural layout layout-check layout-plot clean
+.PHONY: all deps loop tuning noise plots logic model noise-corners crossings test unit signoff behavioural layout extracted layout-check layout-plot clean
 
 all: loop
 
@@ -44,9 +44,16 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl < /dev/null
 	test -s build/layout/cap_bank.gds && test -s build/layout/vco_core.gds
 
+# extract the drawn core and merge its fingers for the benches
+# Magic writes one device a finger. Each group is merged with m, never ng, because the kit
+# divides the outer fringe capacitance by ng.
+extracted: layout
+	$(SIGNOFF) extract signoff/kahti_vco.toml vco_core -D merged=""
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/layout/vco_core.merged.spice
+
 # DRC, LVS and extraction of the drawn cells
-layout-check: layout
-	$(SIGNOFF) run signoff/kahti_vco.toml -D drawn="build/layout/{cell}.gds" --only drc,lvs,pex
+layout-check: extracted
+	$(SIGNOFF) run signoff/kahti_vco.toml --only drc,lvs,pex
 
 # plot the drawn core
 layout-plot: layout
@@ -77,7 +84,7 @@ test: unit signoff
 unit: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS) layout-check
+signoff: $(DEPS) extracted
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \

@@ -78,6 +78,12 @@ def main():
     figure("ripple_2f0_max_mv", 1e3 * np.max(ripples))
     figure("vtune_shift_max_mv", 1e3 * max(shifts, key=abs))
 
+    # supply of the core and the buffer
+    figure("core_ma", 1e3 * np.mean(core_current))
+    figure("buffer_ma", 1e3 * np.mean(buffer_current))
+    figure("core_mw", 1e3 * supply * np.mean(core_current))
+    figure("buffer_mw", 1e3 * supply * np.mean(buffer_current))
+
     # fine range of each band and the residual of the band search
     middles = np.array([tuning.frequency_at(v, f, v_mid) for v, f in curves])
     steps_pct = 100 * tuning.band_steps(curves, v_mid) / middles[1:]
@@ -98,7 +104,9 @@ def main():
     candidates = [band for band in range(BANDS)
                   if abs(TARGET / middles[band] - 1) * 100 <= residual]
     if not candidates:
-        raise tuning.TuningError("no band holds 6.4 GHz within the search residual")
+        print("vco_post: no band holds 6.4 GHz within the search residual, so the lock range, "
+              "K_vco and preset figures are not computed", flush=True)
+        return
     limits = [tuning.kvco_range(*curves[band], middles[band] * (1 - residual / 100),
                                 middles[band] * (1 + residual / 100)) for band in candidates]
     print("lock bands: " + " ".join(str(band) for band in candidates), flush=True)
@@ -112,12 +120,6 @@ def main():
     figure("kvco_mid_mhz_per_v", abs(tuning.slope_at(*curves[preset], v_mid)) / 1e6)
     middle = int(np.argmin(np.abs(curves[preset][0] - v_mid)))
     figure("ripple_2f0_mid_mv", 1e3 * ripples[preset][middle])
-
-    # supply of the core and the buffer
-    figure("core_ma", 1e3 * np.mean(core_current))
-    figure("buffer_ma", 1e3 * np.mean(buffer_current))
-    figure("core_mw", 1e3 * supply * np.mean(core_current))
-    figure("buffer_mw", 1e3 * supply * np.mean(buffer_current))
 
 
 if __name__ == "__main__":

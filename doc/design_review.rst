@@ -261,8 +261,8 @@ Findings of the second round
 Cases of the drawn core
 -----------------------
 
-These cases were found when the oscillator core and its band bank were first drawn. They are
-numbered D1 and D2.
+These cases were found when the oscillator core and its band bank were drawn. They are numbered
+D1 to D4, and D1 and D2 are findings 22 and 23 of the third review.
 
 .. list-table::
    :header-rows: 1
@@ -274,18 +274,36 @@ numbered D1 and D2.
      - Fix
      - Test or run
    * - D1
-     - The drawn tank carries about 159 fF a side of wiring (outp to vdd 72 fF), and on the
-       extracted core band 0 tops out at 6.144 GHz at typ against 6.84 GHz on the schematic.
+     - The drawn tank carried about 159 fF a side of wiring (outp to vdd 72 fF), and on the
+       extracted core band 0 topped out at 6.144 GHz at typ against 6.84 GHz on the schematic.
      - serious
-     - Not in place. The pairs and tank buses are to be drawn again, and the tank re-centred
-       (``doc/notes/vco-layout-tank-wiring.md``). The whole runs hold the schematic meanwhile.
-     - ``make layout-check`` (DRC zero errors and LVS matched on both cells, in CI). ``vco``
-       bench on the extracted core at typ by hand, bands 0 to 6 (schematic of the loads,
-       extracted core).
+     - Pairs drawn again with 4 um fingers, one gate bar a row, 60 % contacts and 20 % vias at
+       opposite ends, and drain bars away from the source and gate bars. The extracted sum on
+       outp and on outn is 66.5 fF (``doc/notes/vco-layout-tank-wiring.md``). The tank is not
+       re-centred yet, so the high-edge row is still missed at every corner.
+     - ``signoff run signoff/kahti_vco.toml`` in CI: DRC zero errors, LVS matched, and the
+       ``vco`` bench on the merged extracted core at typ, slow and fast. Band 0 tops out at
+       6.406, 6.478 and 6.263 GHz (row: at least 6.53). Capacitor sums from ``make extracted``.
    * - D2
      - signoff's extraction gives one device a finger, 774 transistors against 60, and a vco
-       point runs about eight times slower, so the vco bench at one corner passes 30 minutes.
+       point ran about eight times slower, so the vco bench at one corner passed 30 minutes.
      - serious
-     - Not in place. An extracted netlist with the fingers merged and every extracted capacitor
-       kept is needed before the benches can run on the drawn core.
-     - The hand run above stopped at the 30-minute limit after 49 of 56 points.
+     - ``layout/merge_fingers.py`` merges each group of fingers with m (never ng), keeping every
+       extracted capacitor, and ``signoff/kahti_vco.toml`` gives the result through ``extracted``
+       (``doc/notes/vco-layout-finger-model.md``).
+     - ``tests/test_merge_fingers.py``. Scratch runs at typ: merged and signoff's extraction agree
+       to five digits at band 0 top, band 3 mid-window and band 7 bottom, at 2.9 s against 21.2 s
+       of CPU a point. The whole vco bench takes about 2.7 minutes a corner.
+   * - D3
+     - Rows with one gate bar and the generator's guard ring break pSD.i and pSD.j in the kit's
+       maximal deck at the end without a gate bar.
+     - minor
+     - The pair rows carry rings drawn by the script, 0.1 um further out at that end
+       (``doc/notes/vco-layout-gate-bar-ring.md``).
+     - signoff's DRC in ``signoff run signoff/kahti_vco.toml``, in CI.
+   * - D4
+     - A via left out in the drawn bank (one side's bottom plates cut from their switch) must be
+       caught.
+     - serious
+     - ``tests/faults/bank_tab_via.patch`` plants it in a copy, redrawn with ``make layout``.
+     - signoff's fault check in ``signoff run signoff/kahti_vco.toml``: LVS fails on the copy.

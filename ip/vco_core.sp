@@ -41,10 +41,10 @@ xmpbyp i_tail holdb tail_gate vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 * Both pairs have about 10 mS at the balanced point. The NMOS runs at twice the
 * minimum length and the PMOS at 0.15 um, which brings their gate capacitances
 * within 15 % of each other (67 and 59 fF) while the g_m match within 6 %.
-xmn1 outp outn tail vss sg13_lv_nmos w=56u l=0.26u ng=28 as=11.84p ad=10.64p ps=75.84u pd=66.64u $ 9.5 mS at 1.0 mA, Cgs 67 fF
-xmn2 outn outp tail vss sg13_lv_nmos w=56u l=0.26u ng=28 as=11.84p ad=10.64p ps=75.84u pd=66.64u $ as xmn1
-xmp1 outp outn vdd vdd sg13_lv_pmos w=122u l=0.15u ng=60 as=24.48p ad=24.48p ps=154.56u pd=154.56u $ 10.1 mS at 1.0 mA, Cgs 59 fF
-xmp2 outn outp vdd vdd sg13_lv_pmos w=122u l=0.15u ng=60 as=24.48p ad=24.48p ps=154.56u pd=154.56u $ as xmp1
+xmn1 outp outn tail vss sg13_lv_nmos w=56u l=0.26u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ 9.5 mS at 1.0 mA, Cgs 67 fF, drawn as 14 fingers of 4 um
+xmn2 outn outp tail vss sg13_lv_nmos w=56u l=0.26u ng=14 as=11.84p ad=10.64p ps=69.92u pd=61.32u $ as xmn1
+xmp1 outp outn vdd vdd sg13_lv_pmos w=122.1u l=0.15u ng=30 as=25.64p ad=23.2p ps=150.98u pd=133.5u $ 10.1 mS at 1.0 mA, Cgs 59 fF, drawn as 30 fingers of 4.07 um
+xmp2 outn outp vdd vdd sg13_lv_pmos w=122.1u l=0.15u ng=30 as=25.64p ad=23.2p ps=150.98u pd=133.5u $ as xmp1
 
 * varactor bias taps
 xrd2 vdd vb2 vss rppd w=0.5u l=18u b=0 $ 9.4 kohm, vb2 at 5/6 VDD, 21 uA divider

@@ -22,6 +22,25 @@ proc pair {layers x1 y1 x2 y2} {
     rect $layers [expr {-$x2}] $y1 [expr {-$x1}] $y2
 }
 
+# draw a tap ring of one type around a box
+# The box is the ring's outer edge. An n ring brings its own well.
+proc ring {type x1 y1 x2 y2} {
+    set diff [expr {$type == "p" ? "psd" : "nsd"}]
+    set cont [expr {$type == "p" ? "psc" : "nsc"}]
+    set bands [list $x1 $y1 $x2 [expr {$y1 + 0.3}] $x1 [expr {$y2 - 0.3}] $x2 $y2 \
+                   $x1 $y1 [expr {$x1 + 0.3}] $y2 [expr {$x2 - 0.3}] $y1 $x2 $y2]
+    foreach {a b c d} $bands along {x x y y} {
+        set ex [expr {$along == "x" ? 0.02 : 0.07}]
+        set ey [expr {$along == "y" ? 0.02 : 0.07}]
+        rect $diff $a $b $c $d
+        rect m1 [expr {$a + $ex}] [expr {$b + $ey}] [expr {$c - $ex}] [expr {$d - $ey}]
+        rect $cont [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
+    }
+    if {$type == "n"} {
+        rect nwell [expr {$x1 - 0.31}] [expr {$y1 - 0.31}] [expr {$x2 + 0.31}] [expr {$y2 + 0.31}]
+    }
+}
+
 # label a port on metal, in schematic order
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -78,6 +97,25 @@ proc straps {xc yc nf pitch even_to odd_to {height 0.73}} {
             rect m3 $low [expr {$yc - 0.12 - $height}] $high [expr {$yc - 0.12}]
         }
     }
+}
+
+# strap one parity of a row's strips with metal 3
+# Strips of the given parity (0 even, 1 odd) get via2 over their metal 2 between y1
+# and y2, relative to the row, and one bar joins them and reaches out to the x given.
+# Metal 1 is widened under the vias, because the generator leaves only 5 nm around a
+# via1 that lies beyond the contacts of a strip with partial contact coverage.
+proc bars {xc yc nf pitch parity y1 y2 to} {
+    set left [expr {$xc - $nf / 2.0 * $pitch}]
+    set low $to
+    set high $to
+    for {set i $parity} {$i <= $nf} {incr i 2} {
+        set x [expr {$left + $i * $pitch}]
+        rect m1 [expr {$x - 0.13}] [expr {$yc + $y1}] [expr {$x + 0.13}] [expr {$yc + $y2}]
+        rect via2 [expr {$x - 0.1}] [expr {$yc + $y1 + 0.06}] [expr {$x + 0.1}] [expr {$yc + $y2 - 0.06}]
+        set low [expr {min($low, $x - 0.1)}]
+        set high [expr {max($high, $x + 0.1)}]
+    }
+    rect m3 $low [expr {$yc + $y1}] $high [expr {$yc + $y2}]
 }
 
 # stack vias over one box, from metal n to metal m
@@ -288,47 +326,64 @@ for {set row 0} {$row < 4} {incr row} {
 set tail_top [expr {$tail_y + 3 * 3.68}]
 
 # place the cross-coupled pairs
-# Each side's NMOS and PMOS share one gate line on the inner edge, and the two
-# lines cross the axis once each on metal 4 between the NMOS and PMOS rows.
-set nmos_y 76.9
-set pmos_y 85.87
-set gate_a 82.5
-set gate_b 83.2
+# Fingers are 4 um long with one gate bar each, at the row's outer edge, so a side
+# has 14 NMOS fingers in one row and 30 PMOS fingers in two. Contacts cover 60 % of
+# each strip and vias 20 %, anchored at opposite ends, so drain and source metal
+# overlap little and the drain bars lie on the far side from the gate bars. The two
+# PMOS rows face each other with their drains. The rings are drawn here, 0.1 um
+# further from the gate ends on the side without a gate bar, where the generator's
+# own ring breaks the pSD rules around the gates.
+set nmos_y 78.0
+set pmos_y 85.75
+set pmos_top [expr {$pmos_y + 5.8}]
+set gate_a 81.5
+set gate_b 82.2
+set pair_args {guard 0 conn_gates 1 diffcov 60}
 foreach side {1 2} sign {-1 1} {
     set xc [expr {$sign * 7.2}]
-    set strap [expr {$sign * 16.2}]
-    for {set row 0} {$row < 2} {incr row} {
-        set y [expr {$nmos_y + $row * 3.18}]
-        device xmn${side}_$row sg13_lv_nmos $xc $y 0 w 2.0 l 0.26 nf 14 guard 1 conn_gates 1
-        straps $xc $y 14 0.64 $xc $strap
-        rect via3 [expr {$sign * 5.3}] [expr {$y + 0.12}] [expr {$sign * 4.7}] [expr {$y + 0.85}]
-        rect m2 [expr {$sign * 2.8}] [expr {$y + 1.12}] [expr {$sign * 1.45}] [expr {$y + 1.32}]
-    }
-    for {set row 0} {$row < 4} {incr row} {
-        set y [expr {$pmos_y + $row * 3.22}]
-        device xmp${side}_$row sg13_lv_pmos $xc $y 0 w 2.035 l 0.15 nf 15 guard 1 conn_gates 1
-        straps $xc $y 15 0.53 [expr {-$sign * 1.0}] $strap
-        set ring [expr {$sign * 2.7}]
-        rect m1 [expr {$ring - 0.2}] [expr {$y + 0.2}] [expr {$ring + 0.2}] [expr {$y + 0.75}]
-        rect m2 [expr {$ring - 0.2}] [expr {$y + 0.2}] [expr {$ring + 0.2}] [expr {$y + 0.75}]
-        stack [expr {$ring - 0.1}] [expr {$y + 0.3}] [expr {$ring + 0.1}] [expr {$y + 0.5}] 1 3
-        rect m2 [expr {$sign * 3.3}] [expr {$y + 1.14}] [expr {$sign * 1.45}] [expr {$y + 1.34}]
-    }
-    set top_gate [expr {$pmos_y + 3 * 3.22 + 1.34}]
-    rect m2 [expr {$sign * 1.75}] [expr {$nmos_y + 1.12}] [expr {$sign * 1.45}] $top_gate
-    rect m4 [expr {$sign * 5.3}] [expr {$tail_y - 0.85}] [expr {$sign * 4.7}] [expr {$nmos_y + 3.18 + 0.85}]
+    set strap [expr {$sign * $bus_x}]
+    set gate_line [expr {$sign * 1.6}]
 
-    # strap the drains up to the tank bus
-    set low [expr {$nmos_y - 0.85}]
-    set high [expr {$pmos_y + 3 * 3.22 - 0.12}]
-    for {set row 0} {$row < 2} {incr row} {
-        set y [expr {$nmos_y + $row * 3.18}]
-        rect via3 [expr {$strap - 0.75}] [expr {$y - 0.85}] [expr {$strap + 0.75}] [expr {$y - 0.12}]
+    # NMOS row, gate bar up
+    set y $nmos_y
+    device xmn${side} sg13_lv_nmos $xc $y 0 w 4.0 l 0.26 nf 14 topc 1 botc 0 viasrc +20 viadrn -20 {*}$pair_args
+    ring p [expr {$xc - 5.14}] [expr {$y - 2.745}] [expr {$xc + 5.14}] [expr {$y + 2.645}]
+    bars $xc $y 14 0.64 1 -1.86 -1.04 $strap
+    bars $xc $y 14 0.64 0 0.85 1.67 $xc
+    rect via3 [expr {$sign * 5.3}] [expr {$y + 0.85}] [expr {$sign * 4.7}] [expr {$y + 1.67}]
+    rect m2 [expr {$sign * 3.3}] [expr {$y + 1.98}] $gate_line [expr {$y + 2.27}]
+    rect via3 [expr {$strap - 0.75}] [expr {$y - 1.86}] [expr {$strap + 0.75}] [expr {$y - 1.04}]
+    rect m4 [expr {$sign * 5.3}] [expr {$tail_y - 0.85}] [expr {$sign * 4.7}] [expr {$y + 1.67}]
+
+    # lower PMOS row, gate bar down
+    set y $pmos_y
+    device xmp${side}_0 sg13_lv_pmos $xc $y 0 w 4.065 l 0.15 nf 16 topc 0 botc 1 viasrc -20 viadrn +20 {*}$pair_args
+    ring n [expr {$xc - 4.9}] [expr {$y - 2.68}] [expr {$xc + 4.9}] [expr {$y + 2.78}]
+    bars $xc $y 16 0.53 1 1.065 1.895 $strap
+    bars $xc $y 16 0.53 0 -1.705 -0.875 [expr {-$sign * 1.0}]
+    rect m2 [expr {$sign * 3.3}] [expr {$y - 2.305}] $gate_line [expr {$y - 2.015}]
+    rect via3 [expr {$strap - 0.75}] [expr {$y + 1.065}] [expr {$strap + 0.75}] [expr {$y + 1.895}]
+
+    # upper PMOS row, gate bar up
+    set y $pmos_top
+    device xmp${side}_1 sg13_lv_pmos $xc $y 0 w 4.065 l 0.15 nf 14 topc 1 botc 0 viasrc +20 viadrn -20 {*}$pair_args
+    ring n [expr {$xc - 4.37}] [expr {$y - 2.78}] [expr {$xc + 4.37}] [expr {$y + 2.68}]
+    bars $xc $y 14 0.53 1 -1.895 -1.065 $strap
+    bars $xc $y 14 0.53 0 0.875 1.705 [expr {-$sign * 1.0}]
+    rect m2 [expr {$sign * 3.9}] [expr {$y + 2.015}] $gate_line [expr {$y + 2.305}]
+    rect via3 [expr {$strap - 0.75}] [expr {$y - 1.895}] [expr {$strap + 0.75}] [expr {$y - 1.065}]
+
+    # tie the PMOS well rings to the source bars
+    foreach y [list [expr {$pmos_y - 1.29}] [expr {$pmos_top + 1.29}]] half {4.75 4.22} {
+        set ring [expr {$sign * (7.2 - $half)}]
+        rect {m1 m2} [expr {$ring - 0.2}] [expr {$y - 0.26}] [expr {$ring + 0.2}] [expr {$y + 0.26}]
+        stack [expr {$ring - 0.1}] [expr {$y - 0.1}] [expr {$ring + 0.1}] [expr {$y + 0.1}] 1 3
     }
-    for {set row 0} {$row < 4} {incr row} {
-        set y [expr {$pmos_y + $row * 3.22}]
-        rect via3 [expr {$strap - 0.75}] [expr {$y - 0.85}] [expr {$strap + 0.75}] [expr {$y - 0.12}]
-    }
+
+    # run the gate line and the drain strap
+    rect m2 [expr {$gate_line - 0.15}] [expr {$nmos_y + 1.98}] [expr {$gate_line + 0.15}] [expr {$pmos_top + 2.305}]
+    set low [expr {$nmos_y - 1.86}]
+    set high [expr {$pmos_top - 1.065}]
     rect {m4 via4} [expr {$strap - 0.75}] $low [expr {$strap + 0.75}] $high
     rect via5 [expr {$strap - 0.65}] [expr {$low + 0.15}] [expr {$strap + 0.65}] [expr {$high - 0.15}]
 }
@@ -336,25 +391,25 @@ foreach side {1 2} sign {-1 1} {
 # cross the gate lines over the axis
 rect m3 -1.75 [expr {$gate_a - 0.25}] -1.45 [expr {$gate_a + 0.25}]
 stack -1.75 [expr {$gate_a - 0.15}] -1.45 [expr {$gate_a + 0.15}] 2 4
-rect m4 -1.75 [expr {$gate_a - 0.15}] 16.95 [expr {$gate_a + 0.15}]
+rect m4 -1.75 [expr {$gate_a - 0.15}] [expr {$bus_x + 0.75}] [expr {$gate_a + 0.15}]
 rect m3 1.45 [expr {$gate_b - 0.25}] 1.75 [expr {$gate_b + 0.25}]
 stack 1.45 [expr {$gate_b - 0.15}] 1.75 [expr {$gate_b + 0.15}] 2 4
-rect m4 -16.95 [expr {$gate_b - 0.15}] 1.75 [expr {$gate_b + 0.15}]
+rect m4 [expr {-$bus_x - 0.75}] [expr {$gate_b - 0.15}] 1.75 [expr {$gate_b + 0.15}]
 
 # join the pair rings to the tail rows and the tail rows to the bank
-pair m1 6.8 [expr {$tail_top + 1.76}] 7.6 [expr {$nmos_y - 1.51}]
+pair m1 6.8 [expr {$tail_top + 1.76}] 7.6 [expr {$nmos_y - 2.5}]
 rect m1 -0.4 56.33 0.4 [expr {$tail_y - 1.79}]
 
 # lift the PMOS sources to the top metal 2 supply
-set pmos_top [expr {$pmos_y + 3 * 3.22}]
-for {set row 0} {$row < 4} {incr row} {
-    set y [expr {$pmos_y + $row * 3.22}]
-    rect via3 -0.9 [expr {$y + 0.12}] 0.9 [expr {$y + 0.85}]
+foreach y [list [expr {$pmos_y - 1.705}] [expr {$pmos_top + 0.875}]] {
+    rect via3 -0.9 $y 0.9 [expr {$y + 0.83}]
 }
-rect {m4 via4} -1.0 [expr {$pmos_y + 0.12}] 1.0 [expr {$pmos_top + 0.85}]
-rect m6 -1.3 [expr {$pmos_y - 0.2}] 1.3 [expr {$pmos_top + 1.2}]
-rect via5 -0.9 [expr {$pmos_y + 0.22}] 0.9 [expr {$pmos_top + 0.75}]
-rect via6 -1.2 [expr {$pmos_y - 0.1}] 1.2 [expr {$pmos_top + 1.1}]
+set vdd_low [expr {$pmos_y - 1.705}]
+set vdd_high [expr {$pmos_top + 1.705}]
+rect {m4 via4} -1.0 $vdd_low 1.0 $vdd_high
+rect m6 -1.3 [expr {$vdd_low - 0.3}] 1.3 [expr {$vdd_high + 0.35}]
+rect via5 -0.9 [expr {$vdd_low + 0.1}] 0.9 [expr {$vdd_high - 0.1}]
+rect via6 -1.2 [expr {$vdd_low - 0.2}] 1.2 [expr {$vdd_high + 0.25}]
 
 # extend the tank buses to the coil side
 # The buses stay 3 um wide and no longer than the pairs and the bank need, because

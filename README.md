@@ -28,7 +28,8 @@ of the loop, fed by the blocks' own measurements.
 
 ## Results
 
-Every figure below comes from the schematic (the drawn VCO core is not simulated yet). They are the figures of one
+Every figure below comes from the schematic (the drawn VCO core is simulated only by its own
+configuration, below). They are the figures of one
 clean-clone CI run (`signoff run signoff/kahti.toml`) on the present circuits, at typ, slow and fast
 where a row names no single corner. Phase noise, jitter, the 1/f³ corner and c0 are estimates from
 the ISF and `.noise`, because ngspice devices are silent in a transient. Margin, bandwidth, jitter
@@ -106,9 +107,14 @@ The plots come from the same CI run (`doc/plots.py`, from the `loop`, `vco` and 
 at typ). The phase noise plot is the model's estimate.
 
 The oscillator core and its band bank are drawn by `layout/vco_core.tcl` from the kit's device
-generators, and pass DRC and LVS (`make layout-check`). Their extracted tank still runs about 10 %
-below the schematic, so every figure above comes from the schematic until the drawn core is
-re-centred (`doc/notes/vco-layout-tank-wiring.md`).
+generators. `signoff run signoff/kahti_vco.toml` checks them with DRC and LVS and runs the vco
+bench on their extracted netlist, with each group of fingers merged into one instance
+(`make extracted`, `layout/merge_fingers.py`). Extraction puts 66.5 fF of wiring on each tank
+node. On the extracted core band 0 tops out at 6.406 GHz at typ, 6.478 GHz at slow and 6.263 GHz
+at fast, below the 6.53 GHz the drawn range asks for, because the tank is not re-centred on the
+drawn core yet (`doc/notes/vco-layout-tank-wiring.md`). Every figure above comes from the
+schematic until then. Note that the schematic, written with ng, runs up to about 7 % faster than
+the same devices drawn finger by finger (`doc/notes/vco-layout-finger-model.md`).
 
 ![VCO core layout](doc/vco_layout.png)
 
@@ -128,9 +134,10 @@ every failing item on the pending list `signoff/pending`, which CI prints.
 | `make noise-corners` | runs the pn bench and the model's jitter at every corner (CI runs them where a row judges them) |
 | `make crossings` | runs the bias, vco, div and pump benches at the crossing corners and writes `doc/crossings.md` |
 | `make layout` | draws `vco_core` and `cap_bank` in Magic into `build/layout/` |
+| `make extracted` | extracts the drawn core with `signoff extract` and merges its fingers into `build/layout/vco_core.merged.spice` |
 | `make layout-check` | runs signoff's DRC, LVS and extraction on the drawn cells alone |
 | `make layout-plot` | writes `doc/vco_layout.png` from the drawn core |
-| `make test` | what CI runs: the Python tests, `make layout-check`, then `signoff run` on each configuration in `signoff/` |
+| `make test` | what CI runs: the Python tests, `make extracted`, then `signoff run` on each configuration in `signoff/` |
 | `make behavioural` | runs the behavioural loop deck that set the first filter and preset values |
 
 `make` and `make test` install the Python packages they import (`requirements.txt`: numpy, scipy,
@@ -146,7 +153,7 @@ control, matplotlib, pytest, cocotb) with pip in one shared step, `make deps`, t
 | `rtl/` | the SystemVerilog logic, one module a file, top `kahti_logic` |
 | `crossings/` | the crossing corners' configuration and the script that runs them |
 | `model/kahti/` | measurements, the ISF extractor, the phase-domain model, its noise sources and the logic's plant (Python) |
-| `layout/` | the Magic script that draws the oscillator core and its band bank |
+| `layout/` | the Magic script that draws the oscillator core and its band bank, and the script that merges the extracted fingers |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table, design notes and plots with their generator `doc/plots.py` |
