@@ -48,8 +48,11 @@ layout:
 # Magic writes one device a finger. Each group is merged with m, never ng, because the kit
 # divides the outer fringe capacitance by ng.
 extracted: layout
-	$(SIGNOFF) extract signoff/kahti_vco.toml vco_core -D merged=""
-	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/layout/vco_core.merged.spice
+	$(SIGNOFF) extract signoff/kahti_vco.toml vco_core cap_bank -D merged=""
+	mkdir -p build/merged
+	for cell in vco_core cap_bank; do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # DRC, LVS and extraction of the drawn cells
 layout-check: extracted
@@ -75,7 +78,7 @@ noise-corners: $(DEPS)
 	done
 
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
-crossings: $(DEPS)
+crossings: $(DEPS) extracted
 	$(PYTHON) crossings/run.py
 
 # what CI runs

@@ -120,7 +120,7 @@ class Bench:
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
         self.v_mid = 0.5 * self.vdd
         self.v_low, self.v_high = WINDOW_MARGIN, self.vdd - WINDOW_MARGIN
-        self.text = Path(self.netlist).read_text()
+        self.text = spice.netlist_text(self.netlist)
         self.cpu = 0.0
         self.steps = {}
 
@@ -318,8 +318,6 @@ class Bench:
             "vprobe vtune_f vtune 0",
             "xvco vco_p vco_n vtune i_vco band0 band1 band2 hold vdd 0 vco_core",
             "xcoil vco_p vco_n coil_ct vdd 0 coil",
-            "xcw_vco_p vco_p 0 cparasitic c=12f",
-            "xcw_vco_n vco_n 0 cparasitic c=12f",
             "xdiv1 vco_p vco_n div1_p div1_n i_cml1 vdd 0 cml_div2",
             "* second divider input and wire",
             "xdiv2_in_p div1_p 0 cap_cmim w=4u l=4u",

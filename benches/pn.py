@@ -69,7 +69,7 @@ class Bench:
         except KeyError as missing:
             raise SystemExit(f"pn: {missing} is not set; run the bench through signoff")
         self.corner = corner if corner is not None else os.environ.get("SIGNOFF_CORNER", "?")
-        self.cells = set(re.findall(r"(?im)^\.subckt\s+(\S+)", Path(self.netlist).read_text()))
+        self.cells = set(re.findall(r"(?im)^\.subckt\s+(\S+)", spice.netlist_text(self.netlist)))
         if "vco_core" not in self.cells:
             raise SystemExit("pn: the netlist holds no vco_core")
         if "lpf" not in self.cells:
@@ -100,8 +100,6 @@ class Bench:
             "xrhold hold 0 0 rppd w=2u l=1.5u b=0",
             "xvco outp outn vtune i_vco band0 band1 band2 hold vdd 0 vco_core",
             "xcoil outp outn ct vdd 0 coil",
-            "xwire_p outp 0 cparasitic c=12f",
-            "xwire_n outn 0 cparasitic c=12f",
         ]
 
         # add the divider and buffer inputs, each with its own estimated load

@@ -5,7 +5,6 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -57,7 +56,7 @@ class Bench:
         self.folder, self.header, self.netlist, self.vdd = spice.environment("pump")
         self.corner = os.environ.get("SIGNOFF_CORNER", "?")
         self.seed = os.environ.get("SIGNOFF_SEED", "")
-        text = Path(self.netlist).read_text()
+        text = spice.netlist_text(self.netlist)
         cells = set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
         missing = [cell for cell in CELLS if cell not in cells]
         if missing:
@@ -121,8 +120,6 @@ class Bench:
             *[f"vband{bit} band{bit}_src 0 {self.vdd * value}\nrband{bit} band{bit}_src band{bit} 200" for bit, value in enumerate(bits)],
             "xvco vco_p vco_n vtune i_vco band0 band1 band2 hold vdd 0 vco_core",
             "xcoil vco_p vco_n coil_ct vdd 0 coil",
-            "xcw_vco_p vco_p 0 cparasitic c=12f",
-            "xcw_vco_n vco_n 0 cparasitic c=12f",
             "xdiv1 vco_p vco_n div1_p div1_n i_cml1 vdd 0 cml_div2",
             "* second divider input and wire",
             "xcdiv_p div1_p 0 cap_cmim w=4u l=4u",

@@ -47,8 +47,6 @@ xrhold hs hold 0 rppd w=2u l=1.5u b=0
 * oscillator and coil
 xcore outp outn vtune i_vco band0 band1 band2 hold vddc 0 vco_core
 xcoil outp outn ct vddc 0 coil
-xcw_vco_p outp 0 cparasitic c=12f $ wire to the divider and the buffer, as in the top level
-xcw_vco_n outn 0 cparasitic c=12f $ as xcw_vco_p
 
 * first divider as the oscillator load, its outputs loaded like the second divider input
 xdiv outp outn divp divn i_cml1 vdd 0 cml_div2

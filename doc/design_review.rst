@@ -262,7 +262,7 @@ Cases of the drawn core
 -----------------------
 
 These cases were found when the oscillator core and its band bank were drawn. They are numbered
-D1 to D4, and D1 and D2 are findings 22 and 23 of the third review.
+D1 to D8, and D1 and D2 are findings 22 and 23 of the third review.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,35 @@ D1 to D4, and D1 and D2 are findings 22 and 23 of the third review.
      - serious
      - ``tests/faults/bank_tab_via.patch`` plants it in a copy, redrawn with ``make layout``.
      - signoff's fault check in ``signoff run signoff/kahti_vco.toml``: LVS fails on the copy.
+   * - D5
+     - After the redraw the extracted core topped out at 6.263 GHz at fast, and the schematic ran
+       about 10 % faster than the drawn core, so both could not meet the range rows.
+     - serious
+     - Tank re-centred on the merged extracted netlist: 0.38 nH coil halves, 108 fF bank units,
+       30.48 um varactors with 455 fF couplers (``doc/notes/vco-recentring-drawn.md``). Every bench
+       of ``signoff/kahti.toml`` that holds the core takes the merged extracted netlist, and the
+       12 fF estimated on each tank node left ``ip/pll.sp`` and the decks.
+     - ``vco`` bench at typ, slow and fast in both configurations: bottom edge 5.923 to 5.985 GHz,
+       top edge 6.721 to 6.852 GHz, at least 2.9 % beyond each edge. ``make crossings`` for the
+       four crossing corners (``doc/crossings.md``).
+   * - D6
+     - The smaller coil and larger bank took the amplitude at slow in band 7 to 0.67 V, under the
+       0.7 V budget.
+     - serious
+     - Tail mirror ratio raised from 28 to 49.
+     - ``vco`` bench at slow: 0.72 V differential peak (``amp_min_v``). ``pn`` bench at slow:
+       −112.1 dBc/Hz at 1 MHz (estimate).
+   * - D7
+     - With the extracted core's lower K_vco at fast (442 to 545 MHz/V), the phase margin at fast
+       fell to 53.0°.
+     - serious
+     - C1 raised from 19.9 to 24.9 pF, which lowers the zero and leaves the crossover in place
+       (``doc/notes/loop-c1-drawn-core.md``).
+     - ``model`` bench: 57.1° at typ, 56.9° at slow and 56.3° at fast.
+   * - D8
+     - signoff includes a cell given by its own netlist instead of copying it, so the benches that
+       read the core's subcircuit from the netlist stopped with "the netlist holds no vco_core".
+     - serious
+     - The benches read the netlist through ``kahti.spice.netlist_text``, which follows includes.
+     - ``tests/test_netlist_text.py``, and the ``model``, ``loop``, ``pn`` and ``pump`` benches on
+       the extracted core.

@@ -36,9 +36,8 @@ xbuf vco_p vco_n outp outn i_buf vdd vss outbuf
 
 * estimated wire loads
 * About 0.2 fF per um of route over the substrate, from the block placement planned
-* around the coil. They go when the blocks are drawn and extracted.
-xcw_vco_p vco_p vss cparasitic c=12f $ 60 um to the divider and the buffer
-xcw_vco_n vco_n vss cparasitic c=12f $ as vco_p
+* around the coil. They go when the blocks are drawn and extracted. The tank nodes
+* carry none, because the drawn core's extraction holds their wiring up to the coil.
 xcw_vtune vtune vss cparasitic c=8f $ 40 um from the filter to the varactors
 xcw_cp_out cp_out vss cparasitic c=6f $ 30 um from the pump to the filter
 xcw_div1_p div1_p vss cparasitic c=5f $ 25 um between the CML stages

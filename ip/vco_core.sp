@@ -3,9 +3,10 @@
 
 * tail mirror
 * The pairs leave the tail about 0.2 V in oscillation, where it runs below its
-* saturated current, so the ratio is 28 rather than 25.
+* saturated current, so the ratio is 49. That current keeps the amplitude at slow in
+* band 7, where the bank's switch resistance loads the tank most.
 xmref i_tail i_tail vss vss sg13_lv_nmos w=10u l=0.5u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u $ diode at 100 uA, long for matching and low flicker
-xmtail tail tail_gate vss vss sg13_lv_nmos w=280u l=0.5u ng=112 as=56.2p ad=53.2p ps=344.96u pd=322.56u $ 28 fingers of the diode's, 2.3 mA at 0.2 V
+xmtail tail tail_gate vss vss sg13_lv_nmos w=490u l=0.5u ng=196 as=98.35p ad=93.1p ps=603.68u pd=564.48u $ 49 fingers of the diode's
 
 * filter the tail gate
 * The pole is near 80 kHz, so the flicker of the diode and of the whole bias chain is
@@ -13,7 +14,7 @@ xmtail tail tail_gate vss vss sg13_lv_nmos w=280u l=0.5u ng=112 as=56.2p ad=53.2
 * twice the carrier draws a DC gate current of 30 to 70 nA in the kit model, which the
 * resistor turns into a gate shift (12 mV at 150 kOhm, 90 mV at 1.25 MOhm). Above the
 * pole the resistor's thermal noise on the gate falls as 1/(f C sqrt(R)), which sets C.
-* The tail gate adds 1.4 pF to the capacitor.
+* The tail gate adds 2.5 pF to the capacitor.
 xrtaila i_tail rt1 vss rppd w=0.5u l=72u b=0 $ 150 kOhm in four straight legs, carries the gate current
 xrtailb rt1 rt2 vss rppd w=0.5u l=72u b=0 $ leg of xrtaila
 xrtailc rt2 rt3 vss rppd w=0.5u l=72u b=0 $ leg of xrtaila
@@ -59,22 +60,22 @@ xcd1 vb1 vss cap_cmim w=10u l=10u $ 150 fF bias filter
 * is positive for the pump, vtune carries only gate capacitance, and each section's
 * well bias sets where its steep part falls in the window (vtune near 0.45, 0.65
 * and 0.85 V with the swing spreading each one).
-xcc1p outp w1p cap_cmim w=15.6u l=15.6u $ 365 fF, 2.7x the varactor maximum
-xcc1n outn w1n cap_cmim w=15.6u l=15.6u $ as xcc1p
-xvar1p w1p vtune w1p w1p sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ 44 to 136 fF, three sections give 4.5 % fine range in band 7
-xvar1n w1n vtune w1n w1n sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ as xvar1p
+xcc1p outp w1p cap_cmim w=19.4u l=15.6u $ 455 fF, 2.5x the varactor maximum
+xcc1n outn w1n cap_cmim w=19.4u l=15.6u $ as xcc1p
+xvar1p w1p vtune w1p w1p sg13_lv_pmos w=30.48u l=0.5u ng=12 as=6.553p ad=5.791p ps=40.72u pd=35.04u $ 59 to 182 fF, three sections give 4.4 % fine range in band 7 on the drawn core
+xvar1n w1n vtune w1n w1n sg13_lv_pmos w=30.48u l=0.5u ng=12 as=6.553p ad=5.791p ps=40.72u pd=35.04u $ as xvar1p
 xrw1p w1p vb1 vss rppd w=0.5u l=40u b=0 $ 21 kohm, under 1 % of the tank loss
 xrw1n w1n vb1 vss rppd w=0.5u l=40u b=0 $ as xrw1p
-xcc2p outp w2p cap_cmim w=15.6u l=15.6u $ as xcc1p
-xcc2n outn w2n cap_cmim w=15.6u l=15.6u $ as xcc1p
-xvar2p w2p vtune w2p w2p sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ as xvar1p
-xvar2n w2n vtune w2n w2n sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ as xvar1p
+xcc2p outp w2p cap_cmim w=19.4u l=15.6u $ as xcc1p
+xcc2n outn w2n cap_cmim w=19.4u l=15.6u $ as xcc1p
+xvar2p w2p vtune w2p w2p sg13_lv_pmos w=30.48u l=0.5u ng=12 as=6.553p ad=5.791p ps=40.72u pd=35.04u $ as xvar1p
+xvar2n w2n vtune w2n w2n sg13_lv_pmos w=30.48u l=0.5u ng=12 as=6.553p ad=5.791p ps=40.72u pd=35.04u $ as xvar1p
 xrw2p w2p vb2 vss rppd w=0.5u l=40u b=0 $ as xrw1p
 xrw2n w2n vb2 vss rppd w=0.5u l=40u b=0 $ as xrw1p
-xcc3p outp w3p cap_cmim w=15.6u l=15.6u $ as xcc1p
-xcc3n outn w3n cap_cmim w=15.6u l=15.6u $ as xcc1p
-xvar3p w3p vtune w3p w3p sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ as xvar1p
-xvar3n w3n vtune w3n w3n sg13_lv_pmos w=22.8u l=0.5u ng=12 as=4.902p ad=4.332p ps=31.76u pd=27.36u $ as xvar1p
+xcc3p outp w3p cap_cmim w=19.4u l=15.6u $ as xcc1p
+xcc3n outn w3n cap_cmim w=19.4u l=15.6u $ as xcc1p
+xvar3p w3p vtune w3p w3p sg13_lv_pmos w=30.48u l=0.5u ng=12 as=6.553p ad=5.791p ps=40.72u pd=35.04u $ as xvar1p
+xvar3n w3n vtune w3n w3n sg13_lv_pmos w=30.48u l=0.5u ng=12 as=6.553p ad=5.791p ps=40.72u pd=35.04u $ as xvar1p
 xrw3p w3p vdd vss rppd w=0.5u l=40u b=0 $ as xrw1p
 xrw3n w3n vdd vss rppd w=0.5u l=40u b=0 $ as xrw1p
 

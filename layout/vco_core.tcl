@@ -142,8 +142,9 @@ load cap_bank
 # switch drain through one tab and one metal 4 line under the column.
 set unit_pitch 8.5
 set finger 0.51
-set row_pitch 3.28
-set bank_cap_x 14.95
+set row_pitch 4.04
+set switch_w 2.86
+set bank_cap_x 16.9
 array set units_of {0 1 1 2 2 4}
 array set unit_first {0 6 1 4 2 0}
 array set rows_of {0 2 1 4 2 8}
@@ -162,14 +163,15 @@ foreach bit {0 1 2} {
     set line $drain_x($bit)
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$centre + ($row - ($rows - 1) / 2.0) * $row_pitch}]
-        device xsw${bit}_$row sg13_lv_nmos 0 $y 0 w 2.1 l 0.13 nf 25 guard 1 conn_gates 1
+        device xsw${bit}_$row sg13_lv_nmos 0 $y 0 w $switch_w l 0.13 nf 25 guard 1 conn_gates 1
         straps 0 $y 25 $finger [expr {-$line - 0.25}] [expr {$line + 0.25}]
         rect via3 [expr {-$line - 0.25}] [expr {$y + 0.12}] [expr {-$line + 0.25}] [expr {$y + 0.85}]
         rect via3 [expr {$line - 0.25}] [expr {$y - 0.85}] [expr {$line + 0.25}] [expr {$y - 0.12}]
-        rect m2 -$outer [expr {$y + 1.17}] $outer [expr {$y + 1.37}]
-        if {$row == $rows - 1} {set gate_top($bit) [expr {$y + 1.37}]}
-        if {$row == 0} {set ring_low($bit) [expr {$y - 1.72}]}
-        if {$row == $rows - 1} {set ring_high($bit) [expr {$y + 1.72}]}
+        set bar [expr {$y + $switch_w / 2.0 + 0.12}]
+        rect m2 -$outer $bar $outer [expr {$bar + 0.2}]
+        if {$row == $rows - 1} {set gate_top($bit) [expr {$bar + 0.2}]}
+        if {$row == 0} {set ring_low($bit) [expr {$y - $switch_w / 2.0 - 0.67}]}
+        if {$row == $rows - 1} {set ring_high($bit) [expr {$y + $switch_w / 2.0 + 0.67}]}
     }
 
     # place the units and join each side's bottom plates
@@ -177,12 +179,12 @@ foreach bit {0 1 2} {
         set y [expr {2.13 + ($first + $unit) * $unit_pitch}]
         set suffix [string index "abcd" $unit]
         if {$units_of($bit) == 1} {set suffix ""}
-        device xcu${bit}p$suffix cap_cmim -$bank_cap_x $y 0 w 6.7 l 6.7
-        device xcu${bit}n$suffix cap_cmim $bank_cap_x $y 0 w 6.7 l 6.7
+        device xcu${bit}p$suffix cap_cmim -$bank_cap_x $y 0 w 10.6 l 6.7
+        device xcu${bit}n$suffix cap_cmim $bank_cap_x $y 0 w 10.6 l 6.7
     }
-    pair m5 [expr {-$bank_cap_x - 3.95}] $span_low [expr {-$bank_cap_x + 3.95}] $span_high
+    pair m5 [expr {-$bank_cap_x - 5.9}] $span_low [expr {-$bank_cap_x + 5.9}] $span_high
     set tab [expr {$span_low + ($units_of($bit) == 1 ? 2.0 : 6.0)}]
-    pair m5 [expr {-$bank_cap_x + 3.9}] $tab [expr {-$line + 0.25}] [expr {$tab + 3.0}]
+    pair m5 [expr {-$bank_cap_x + 5.85}] $tab [expr {-$line + 0.25}] [expr {$tab + 3.0}]
     pair via4 [expr {-$line - 0.25}] [expr {$tab + 0.3}] [expr {-$line + 0.25}] [expr {$tab + 2.7}]
     set plate_low($bit) $span_low
 }
@@ -313,9 +315,9 @@ identify xbank
 # place the tail rows above the bank
 # The tail sits between the bank and the pairs on the axis, so its drain reaches both
 # NMOS sources through two short lines and its source drops down the axis to ground.
-set bus_x 14.95
+set bus_x 16.9
 set tail_y 61.5
-for {set row 0} {$row < 4} {incr row} {
+for {set row 0} {$row < 7} {incr row} {
     set y [expr {$tail_y + $row * 3.68}]
     device xmtail_$row sg13_lv_nmos 0 $y 0 w 2.5 l 0.5 nf 28 guard 1 conn_gates 1 viasrc 80 viadrn 80
     straps 0 $y 28 0.88 0 0
@@ -323,7 +325,7 @@ for {set row 0} {$row < 4} {incr row} {
     pair via3 4.7 [expr {$y - 0.85}] 5.3 [expr {$y - 0.12}]
     stack 2.6 [expr {$y + 1.37}] 3.4 [expr {$y + 1.57}] 2 5 0
 }
-set tail_top [expr {$tail_y + 3 * 3.68}]
+set tail_top [expr {$tail_y + 6 * 3.68}]
 
 # place the cross-coupled pairs
 # Fingers are 4 um long with one gate bar each, at the row's outer edge, so a side
@@ -333,11 +335,11 @@ set tail_top [expr {$tail_y + 3 * 3.68}]
 # PMOS rows face each other with their drains. The rings are drawn here, 0.1 um
 # further from the gate ends on the side without a gate bar, where the generator's
 # own ring breaks the pSD rules around the gates.
-set nmos_y 78.0
-set pmos_y 85.75
+set nmos_y [expr {$tail_top + 5.46}]
+set pmos_y [expr {$nmos_y + 7.75}]
 set pmos_top [expr {$pmos_y + 5.8}]
-set gate_a 81.5
-set gate_b 82.2
+set gate_a [expr {$nmos_y + 3.5}]
+set gate_b [expr {$nmos_y + 4.2}]
 set pair_args {guard 0 conn_gates 1 diffcov 60}
 foreach side {1 2} sign {-1 1} {
     set xc [expr {$sign * 7.2}]
@@ -398,7 +400,7 @@ rect m4 [expr {-$bus_x - 0.75}] [expr {$gate_b - 0.15}] 1.75 [expr {$gate_b + 0.
 
 # join the pair rings to the tail rows and the tail rows to the bank
 pair m1 6.8 [expr {$tail_top + 1.76}] 7.6 [expr {$nmos_y - 2.5}]
-rect m1 -0.4 56.33 0.4 [expr {$tail_y - 1.79}]
+rect m1 -0.4 [expr {$ring_high(0) - 0.16}] 0.4 [expr {$tail_y - 1.79}]
 
 # lift the PMOS sources to the top metal 2 supply
 foreach y [list [expr {$pmos_y - 1.705}] [expr {$pmos_top + 0.875}]] {
@@ -428,6 +430,7 @@ rect m7 -2.0 -30.0 2.0 $core_top
 # Coupling caps sit right outside the bank column, so their top plates join the tank
 # bus through short top metal 1 straps. Varactors and their bias resistors lie further
 # out, where only the AC-coupled w nodes and vtune reach.
+set varactor_w 2.535
 array set section_y {1 50.0 2 32.4 3 14.8}
 array set strap_y {1 53.13 2 36.13 3 19.13}
 array set well_x {1 60.4 2 59.0 3 57.6}
@@ -435,11 +438,11 @@ foreach side {p n} sign {-1 1} {
     foreach k {1 2 3} {
         set y $section_y($k)
         set resistor [expr {$sign * $well_x($k)}]
-        device xcc$k$side cap_cmim [expr {$sign * 32.7}] $y 0 w 15.6 l 15.6
+        device xcc$k$side cap_cmim [expr {$sign * 33.5}] $y 0 w 19.4 l 15.6
         set strap $strap_y($k)
         rect m6 [expr {min($sign * 16.0, $sign * 25.5)}] [expr {$strap - 1.5}] [expr {max($sign * 16.0, $sign * 25.5)}] [expr {$strap + 1.5}]
         set xc [expr {$sign * 49.5}]
-        device xvar$k$side sg13_lv_pmos $xc $y 0 w 1.9 l 0.5 nf 12 guard 1 conn_gates 1 viasrc 80 viadrn 80
+        device xvar$k$side sg13_lv_pmos $xc $y 0 w $varactor_w l 0.5 nf 12 guard 1 conn_gates 1 viasrc 80 viadrn 80
         straps $xc $y 12 0.88 [expr {$resistor + $sign * 0.3}] [expr {$sign * 42.6}]
         rect m3 [expr {min($sign * 42.6, $xc)}] [expr {$y + 0.12}] [expr {max($sign * 42.6, $xc)}] [expr {$y + 0.85}]
         set inner [expr {$sign * 42.9}]
@@ -454,7 +457,8 @@ foreach side {p n} sign {-1 1} {
         stack [expr {$ring - 0.1}] [expr {$y + 0.3}] [expr {$ring + 0.1}] [expr {$y + 0.5}] 1 3
 
         # extend the gate bar to the vtune line
-        rect m2 [expr {min($sign * 54.7, $sign * 55.9)}] [expr {$y + 1.07}] [expr {max($sign * 54.7, $sign * 55.9)}] [expr {$y + 1.27}]
+        set bar [expr {$y + $varactor_w / 2.0 + 0.12}]
+        rect m2 [expr {min($sign * 54.7, $sign * 55.9)}] $bar [expr {max($sign * 54.7, $sign * 55.9)}] [expr {$bar + 0.2}]
 
         # place the well bias resistor
         set top [expr {$y + 0.5}]
@@ -464,7 +468,7 @@ foreach side {p n} sign {-1 1} {
         set foot($k$side) [expr {$top - 40.48}]
     }
     set vtune_x [expr {$sign * 55.75}]
-    rect m2 [expr {$vtune_x - 0.15}] -28.6 [expr {$vtune_x + 0.15}] [expr {$section_y(1) + 1.27}]
+    rect m2 [expr {$vtune_x - 0.15}] -28.6 [expr {$vtune_x + 0.15}] [expr {$section_y(1) + $varactor_w / 2.0 + 0.32}]
     rect via2 [expr {$vtune_x - 0.15}] -28.55 [expr {$vtune_x + 0.15}] -28.25
 }
 

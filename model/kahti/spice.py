@@ -12,6 +12,28 @@ class SpiceError(Exception):
     pass
 
 
+def netlist_text(path):
+    """Text of a netlist with its .include lines replaced by the files they name.
+
+    signoff includes a cell given by its own netlist (the drawn core's extraction) instead of
+    copying it, so a bench that reads subcircuits from the netlist must follow the includes.
+    """
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r'(?i)^\s*\.include\s+"?([^"\s]+)"?\s*$', line)
+        if match:
+            included = Path(match.group(1))
+            if not included.is_absolute():
+                included = path.parent / included
+            if not included.exists():
+                raise SpiceError(f"{path} includes {included}, which does not exist")
+            lines.append(netlist_text(included))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def run(folder, name, title, includes, body, control):
     """Write deck NAME in FOLDER, run it in batch on one thread and return its log and CPU seconds.
 

@@ -28,8 +28,8 @@ of the loop, fed by the blocks' own measurements.
 
 ## Results
 
-Every figure below comes from the schematic (the drawn VCO core is simulated only by its own
-configuration, below). They are the figures of one
+Every figure below comes from the extracted layout of the oscillator core and its bank, with the
+schematic of every other block (the coil is a model). They are the figures of one
 clean-clone CI run (`signoff run signoff/kahti.toml`) on the present circuits, at typ, slow and fast
 where a row names no single corner. Phase noise, jitter, the 1/f³ corner and c0 are estimates from
 the ISF and `.noise`, because ngspice devices are silent in a transient. Margin, bandwidth, jitter
@@ -109,12 +109,11 @@ at typ). The phase noise plot is the model's estimate.
 The oscillator core and its band bank are drawn by `layout/vco_core.tcl` from the kit's device
 generators. `signoff run signoff/kahti_vco.toml` checks them with DRC and LVS and runs the vco
 bench on their extracted netlist, with each group of fingers merged into one instance
-(`make extracted`, `layout/merge_fingers.py`). Extraction puts 66.5 fF of wiring on each tank
-node. On the extracted core band 0 tops out at 6.406 GHz at typ, 6.478 GHz at slow and 6.263 GHz
-at fast, below the 6.53 GHz the drawn range asks for, because the tank is not re-centred on the
-drawn core yet (`doc/notes/vco-layout-tank-wiring.md`). Every figure above comes from the
-schematic until then. Note that the schematic, written with ng, runs up to about 7 % faster than
-the same devices drawn finger by finger (`doc/notes/vco-layout-finger-model.md`).
+(`make extracted`, `layout/merge_fingers.py`). Extraction puts 68.5 fF of wiring on each tank
+node. The tank is centred on that netlist (`doc/notes/vco-recentring-drawn.md`), and every bench
+of `signoff/kahti.toml` that holds the core simulates it too. Note that a schematic written with ng
+runs up to about 7 % faster than the same devices drawn finger by finger
+(`doc/notes/vco-layout-finger-model.md`).
 
 ![VCO core layout](doc/vco_layout.png)
 
@@ -134,7 +133,7 @@ every failing item on the pending list `signoff/pending`, which CI prints.
 | `make noise-corners` | runs the pn bench and the model's jitter at every corner (CI runs them where a row judges them) |
 | `make crossings` | runs the bias, vco, div and pump benches at the crossing corners and writes `doc/crossings.md` |
 | `make layout` | draws `vco_core` and `cap_bank` in Magic into `build/layout/` |
-| `make extracted` | extracts the drawn core with `signoff extract` and merges its fingers into `build/layout/vco_core.merged.spice` |
+| `make extracted` | extracts the drawn core with `signoff extract` and merges its fingers into `build/merged/vco_core.spice` |
 | `make layout-check` | runs signoff's DRC, LVS and extraction on the drawn cells alone |
 | `make layout-plot` | writes `doc/vco_layout.png` from the drawn core |
 | `make test` | what CI runs: the Python tests, `make extracted`, then `signoff run` on each configuration in `signoff/` |

@@ -14,7 +14,7 @@ parameter file) by ng. A device written with ng therefore carries less fringe ca
 same fingers drawn and extracted one by one, and a schematic written with ng runs fast against its
 own layout.
 
-Both forms of the same schematic core were run at typ, 6 ns a point on the vco bench's deck with
+Both forms of the same schematic core, as it was before the tank was re-centred, were run at typ, 6 ns a point on the vco bench's deck with
 the coil and loads of the bench (scratch runs, schematic):
 
 | point | ng as in `ip/vco_core.sp` | single fingers with m | difference |
@@ -31,8 +31,8 @@ above it at band 7. That difference was not traced.
 `layout/merge_fingers.py` merges the fingers of signoff's extraction (`make extracted`) into one
 instance a group with m, never ng, keeping every extracted capacitor and the junction areas of
 each finger. signoff takes it through the cell's `extracted` key. At typ the merged netlist and
-signoff's own extraction give the same frequency to five digits (scratch runs of the vco bench's
-deck, 6 ns a point):
+signoff's own extraction of the core before its re-centring gave the same frequency to five
+digits (scratch runs of the vco bench's deck, 6 ns a point):
 
 | point | merged | signoff's extraction | CPU a point |
 |---|---|---|---|

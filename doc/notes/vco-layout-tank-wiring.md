@@ -39,7 +39,7 @@ whole cell's total and fell from 1536 to 1372 fF.
 | outp to tail | 19.2 fF | 5.3 fF |
 
 On the extracted core with its fingers merged (`signoff run signoff/kahti_vco.toml`, vco bench,
-coil and loads from the schematic) the bands now reach:
+coil and loads from the schematic) the bands then reached:
 
 | corner | band 0 top | band 7 bottom | overlap |
 |---|---|---|---|
@@ -47,7 +47,7 @@ coil and loads from the schematic) the bands now reach:
 | slow | 6.478 GHz | 5.813 GHz | 310 % |
 | fast | 6.263 GHz | 5.739 GHz | 482 % |
 
-The low edge and the overlap rows are met at every corner, and the high edge (at least 6.53 GHz)
-is still missed at every corner. The tank is to be re-centred on the extracted netlist (coil,
-bank and fixed capacitance), and `signoff/pending` holds the row until then. The loop benches of
-`signoff/kahti.toml` still simulate the schematic.
+The low edge and the overlap rows were met at every corner, and the high edge (at least
+6.53 GHz) was missed at every corner. The tank was then re-centred on the extracted netlist
+(`vco-recentring-drawn.md`). The wider bank and varactors of that tank add a little wiring, and
+the sum on outp and on outn is now 68.5 fF.
