@@ -35,63 +35,65 @@ where a row names no single corner. Phase noise, jitter, the 1/f³ corner and c0
 the ISF and `.noise`, because ngspice devices are silent in a transient. Margin, bandwidth, jitter
 and cold-start time come from the phase-domain model on the blocks' measured figures.
 
-| Row | Limit | Worst figure (corner) | Run | Status |
-|---|---|---|---|---|
-| Lowest frequency reached | ≤ 6.27 GHz | 5.906 GHz (slow) | `vco` | met |
-| Highest frequency reached | ≥ 6.53 GHz | 6.592 GHz (fast) | `vco` | met |
-| Band overlap, share of the band step | ≥ 20 % | 182.1 % (slow) | `vco` | met |
-| Buffer swing at the serializer, differential pk-pk | ≥ 400 mV | 514 mV (slow) | `vco` | met |
-| VCO phase noise at 1 MHz (estimated) | ≤ −102 dBc/Hz at slow | −106.3 dBc/Hz (slow) | `pn` | met |
-| VCO 1/f³ corner (estimated, stretch) | < 500 kHz at typ | 126 kHz (typ) | `pn` | met |
-| ISF c0 at the tank (stretch) | ≤ 0.05 at typ | 0.345 (typ) | `pn` | missed |
-| Reference spur | ≤ −42 dBc | −56.5 dBc (slow) | `pump` | met |
-| Static phase error under mismatch, 10 samples (stretch) | ≤ 50 ps | 26.7 ps (typ samples) | `pump` | met |
-| Phase margin, worst over the lock range and both K_vco ends | ≥ 55° | 56.4° (fast) | `model` | met |
-| Loop bandwidth (open-loop crossover), farthest from 4 MHz | 2.8 to 5.2 MHz | 4.97 MHz (slow) | `model` | met |
-| Integrated jitter, 10 kHz to 100 MHz (estimated) | ≤ 1.5 ps at typ | 0.36 ps (typ) | `model` | met |
-| Cold-start lock, band search included | ≤ 30 µs | 20.38 µs | `model` | met |
-| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 5.9 ps (typ) | `loop` | met |
-| Lock error at every corner | ≤ 50 ps | 17.4 ps (slow) | `loop` | met |
-| VCO cycles over ten reference cycles, less 320 | 0 | 0 (every corner) | `loop` | met |
-| First correction in the right direction | 1 | 1 (every corner) | `loop` | met |
-| Model against transistors over the settling run | ≤ 20 % | 13.8 % (fast) | `loop` | met |
-| Power of the locked loop | ≤ 36 mW at typ | 13.7 mW (typ) | `loop` | met |
-| Lost reference flagged | ≤ 160 ns | | `lostref` | not built |
-| Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 18, 0 | `logic` | met |
-| Monitor accuracy and flag | ≤ 0.1 %, 1 window | 0.043 %, 1 window | `logic` | met |
-| Stuck band flagged | ≤ 30 µs | 27.6 µs | `logic` | met |
-| Flow violations, setup and hold slack | 0, ≥ 0, ≥ 0 | | `flow` | not built |
-| Window left after a temperature swing (project row) | ≥ 0 mV | 159 mV (fast) | `vco_drift` | met |
-| Bias amplifier offset at −40 and 125 °C (project row) | ≤ 5 mV | 1.04 mV (slow) | `bias` | met |
-| Bias currents after en and a supply ramp (project row) | ≤ 2 % | 0.0004 % | `bias` | met |
-| Bias start-up leg released (project row) | ≤ 0.5 µs | 0.065 µs | `bias` | met |
+| Row | Limit | Worst figure (corner) | Run | Netlist | Status |
+|---|---|---|---|---|---|
+| Lowest frequency reached | ≤ 6.27 GHz | 5.985 GHz (typ) | `vco` | extracted core | met |
+| Highest frequency reached | ≥ 6.53 GHz | 6.721 GHz (fast) | `vco` | extracted core | met |
+| Band overlap, share of the band step | ≥ 20 % | 199.9 % (slow) | `vco` | extracted core | met |
+| Buffer swing at the serializer, differential pk-pk | ≥ 400 mV | 526 mV (slow) | `vco` | extracted core | met |
+| VCO phase noise at 1 MHz (estimated) | ≤ −102 dBc/Hz at slow | −112.1 dBc/Hz (slow) | `pn` | extracted core | met |
+| VCO 1/f³ corner (estimated, stretch) | < 500 kHz at typ | 193 kHz (typ) | `pn` | extracted core | met |
+| ISF c0 at the tank (stretch) | ≤ 0.05 at typ | 0.078 (typ) | `pn` | extracted core | missed |
+| Reference spur | ≤ −42 dBc | −59.9 dBc (slow) | `pump` | extracted core | met |
+| Static phase error under mismatch, 10 samples (stretch) | ≤ 50 ps | 26.8 ps (typ samples) | `pump` | extracted core | met |
+| Phase margin, worst over the lock range and both K_vco ends | ≥ 55° | 56.3° (fast) | `model` | extracted core | met |
+| Loop bandwidth (open-loop crossover), farthest from 4 MHz | 2.8 to 5.2 MHz | 4.89 MHz (slow) | `model` | extracted core | met |
+| Integrated jitter, 10 kHz to 100 MHz (estimated) | ≤ 1.5 ps at typ | 0.32 ps (typ) | `model` | extracted core | met |
+| Cold-start lock, band search included | ≤ 30 µs | 20.38 µs | `model` | extracted core | met |
+| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 4.7 ps (typ) | `loop` | extracted core | met |
+| Lock error at every corner | ≤ 50 ps | 19.8 ps (slow) | `loop` | extracted core | met |
+| VCO cycles over ten reference cycles, less 320 | 0 | 0 (every corner) | `loop` | extracted core | met |
+| First correction in the right direction | 1 | 1 (every corner) | `loop` | extracted core | met |
+| Model against transistors over the settling run | ≤ 20 % | 14.7 % (slow) | `loop` | extracted core | met |
+| Power of the locked loop | ≤ 36 mW at typ | 14.7 mW (typ) | `loop` | extracted core | met |
+| Lost reference flagged | ≤ 160 ns |  | `lostref` |  | not built |
+| Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 18, 0 | `logic` | RTL | met |
+| Monitor accuracy and flag | ≤ 0.1 %, 1 window | 0.043 %, 1 window | `logic` | RTL | met |
+| Stuck band flagged | ≤ 30 µs | 27.6 µs | `logic` | RTL | met |
+| Flow violations, setup and hold slack | 0, ≥ 0, ≥ 0 |  | `flow` |  | not built |
+| Window left after a temperature swing (project row) | ≥ 0 mV | 106 mV (slow) | `vco_drift` | extracted core | met |
+| Bias amplifier offset at −40 and 125 °C (project row) | ≤ 5 mV | 1.04 mV (slow) | `bias` | extracted core | met |
+| Bias currents after en and a supply ramp (project row) | ≤ 2 % | 0.0004 % | `bias` | extracted core | met |
+| Bias start-up leg released (project row) | ≤ 0.5 µs | 0.065 µs | `bias` | extracted core | met |
+
+"Extracted core" means the merged extraction of the drawn oscillator core and band bank, with the
+schematic of every other block in the bench.
 
 Other figures of the same run, for review:
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| band picked by the loop bench's search | 2 | 3 | 0 |
-| K_vco over the reachable lock range (MHz/V, `model`) | 547 to 654 | 572 to 744 | 508 to 601 |
-| margin at lowest / highest K_vco (°, `model`) | 58.6 / 58.4 | 59.9 / 59.1 | 56.4 / 56.9 |
-| crossover range (MHz, `model`) | 3.94 to 4.66 | 3.87 to 4.97 | 3.77 to 4.42 |
-| closed-loop −3 dB bandwidth (MHz, `model`) | 6.5 to 7.8 | 6.4 to 8.4 | 6.2 to 7.4 |
-| pump current, detector gain (µA, `model`) | 151, 173 | 127, 147 | 179, 197 |
-| static phase error, nominal (ps, `pump`) | 0.3 | 6.6 | 11.3 |
-| VCO amplitude, differential peak (V, `vco`) | 1.00 | 0.72 | 1.18 |
-| window left after a temperature swing (mV, `vco_drift`) | 240 | 181 | 159 |
-| divider delay, VCO to fb (ps, `loop`) | 618 | 834 | 480 |
-| mean offset, residual about it (ps, `loop`) | 5.1, 1.2 | 9.0, 8.4 | 4.0, 1.6 |
-| vtune drift over the last 20 cycles (µV, `loop`) | 2011 | 983 | 2392 |
-| 2f0 ripple on vtune (mV, `loop`) | 66 | 40 | 77 |
-| power of the locked loop (mW, `loop`) | 13.7 | 10.5 | 17.4 |
+| band picked by the loop bench's search | 3 | 3 | 2 |
+| K_vco over the reachable lock range (MHz/V, `model`) | 498 to 599 | 533 to 682 | 442 to 545 |
+| margin at lowest / highest K_vco (°, `model`) | 58.1 / 57.8 | 58.9 / 57.0 | 56.5 / 56.7 |
+| crossover range (MHz, `model`) | 3.75 to 4.48 | 3.87 to 4.89 | 3.25 to 3.95 |
+| closed-loop −3 dB bandwidth (MHz, `model`) | 6.4 to 7.8 | 6.6 to 8.6 | 5.4 to 6.7 |
+| pump current, detector gain (µA, `model`) | 151, 184 | 127, 160 | 179, 196 |
+| static phase error, nominal (ps, `pump`) | 0.2 | 6.6 | 11.3 |
+| VCO amplitude, differential peak (V, `vco`) | 1.08 | 0.72 | 1.26 |
+| window left after a temperature swing (mV, `vco_drift`) | 255 | 106 | 228 |
+| divider delay, VCO to fb (ps, `loop`) | 619 | 834 | 479 |
+| mean offset, residual about it (ps, `loop`) | 2.8, 3.4 | 12.6, 7.2 | 12.8, 6.3 |
+| vtune drift over the last 20 cycles (µV, `loop`) | 1065 | 713 | 302 |
+| 2f0 ripple on vtune (mV, `loop`) | 65 | 38 | 73 |
+| power of the locked loop (mW, `loop`) | 14.7 | 11.3 | 18.7 |
 
 The lock error is met at every corner once the PFD's up side is held back by an RC that trims the
 detector's static offset (`doc/notes/pfd-offset-trim.md`). The loop bench enables the pump about
 75 ns into its run, after the oscillator has settled from its start, so the settling run sees the
 loop's own response and counts 320 cycles at every corner (`doc/notes/loop-count-window.md`).
-The model meets the specification's 55° of margin everywhere and misses the plan's 57° at fast,
-and the crossover at slow (4.97 MHz) is just above the plan's 4.9 MHz
-(`doc/notes/loop-recentring.md`). The stretch row on c0 is missed. The 1/f³ corner is set by
+The model meets the specification's 55° of margin everywhere and misses the plan's 57° at slow
+(56.9°) and at fast (56.3°), where the extracted core's K_vco is lowest (`doc/notes/loop-c1-drawn-core.md`). The stretch row on c0 is missed. The 1/f³ corner is set by
 the flicker of the tail mirror and the bias block, which the tail gate's filter holds back
 (`doc/notes/pn-tail-flicker.md`). The jitter estimate by source is in `doc/phase_noise.png`. The
 crossing corners outside CI are in `doc/crossings.md`, where one pump mismatch sample at slow and
