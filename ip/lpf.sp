@@ -3,7 +3,7 @@
 
 * zero and integrating capacitor
 xrz in nz vss rppd w=1u l=34.3u b=0 $ 8.9 kOhm, same width as the bias reference resistor
-xc1 nz vss cap_cmim w=128.7u l=128.7u $ 24.9 pF, which puts the zero near 0.9 MHz at fast, where the extracted core has its lowest K_vco
+xc1 nz vss cap_cmim w=128.7u l=128.7u $ 24.9 pF, zero near 0.9 MHz at fast, where K_vco is lowest
 
 * ripple capacitor
 * No C2 is drawn. The pump's own output (0.15 pF) and the varactors behind R3 hold the

@@ -62,7 +62,7 @@ xcd1 vb1 vss cap_cmim w=10u l=10u $ 150 fF bias filter
 * and 0.85 V with the swing spreading each one).
 xcc1p outp w1p cap_cmim w=19.4u l=15.6u $ 455 fF, 2.5x the varactor maximum
 xcc1n outn w1n cap_cmim w=19.4u l=15.6u $ as xcc1p
-xvar1p w1p vtune w1p w1p sg13_lv_pmos w=30.48u l=0.5u ng=12 as=6.553p ad=5.791p ps=40.72u pd=35.04u $ 59 to 182 fF, three sections give 4.4 % fine range in band 7 on the drawn core
+xvar1p w1p vtune w1p w1p sg13_lv_pmos w=30.48u l=0.5u ng=12 as=6.553p ad=5.791p ps=40.72u pd=35.04u $ 59 to 182 fF, three sections give 4.2 to 4.4 % fine range in band 7 on the drawn core
 xvar1n w1n vtune w1n w1n sg13_lv_pmos w=30.48u l=0.5u ng=12 as=6.553p ad=5.791p ps=40.72u pd=35.04u $ as xvar1p
 xrw1p w1p vb1 vss rppd w=0.5u l=40u b=0 $ 21 kohm, under 1 % of the tank loss
 xrw1n w1n vb1 vss rppd w=0.5u l=40u b=0 $ as xrw1p

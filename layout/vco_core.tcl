@@ -315,7 +315,7 @@ identify xbank
 # place the tail rows above the bank
 # The tail sits between the bank and the pairs on the axis, so its drain reaches both
 # NMOS sources through two short lines and its source drops down the axis to ground.
-set bus_x 16.9
+set bus_x $bank_cap_x
 set tail_y 61.5
 for {set row 0} {$row < 7} {incr row} {
     set y [expr {$tail_y + $row * 3.68}]
