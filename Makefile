@@ -8,8 +8,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/kahti.sim
 export PYTHONPATH := $(CURDIR)/model
+# one BLAS thread a process, because the benches already run one process a core
+export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all deps loop tuning noise plots logic model noise-corners crossings test unit signoff behavioural layout extracted layout-check layout-plot clean
+.PHONY: all deps loop tuning noise plots logic model noise-corners crossings freqstep test unit signoff behavioural layout extracted layout-check layout-plot clean
 
 all: loop
 
@@ -80,6 +82,13 @@ noise-corners: $(DEPS)
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
 crossings: $(DEPS) extracted
 	$(PYTHON) crossings/run.py
+
+# the transistor loop on a frequency step from the window's bottom end at slow, against the
+# large-signal and linear models, outside CI (about an hour on two cores, on build/merged)
+# signoff's summary line shortens a long list of figures, so the bench's own lines are printed after it.
+freqstep: $(DEPS)
+	$(SIGNOFF) sim steps/kahti_steps.toml freqstep --corner slow --out build/freqstep
+	@grep -E '^[a-z0-9_]+ = ' build/freqstep/spec/freqstep/slow/command.log
 
 # what CI runs
 test: unit signoff

@@ -17,30 +17,50 @@ from kahti.plant import PlantParams
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "benches" / "logic"
 
-# Typical plant, schematic figures at typ.
-# The band frequencies at v_mid and K_vco at band 3's lock point are the loop bench's
-# staircase and tuning runs. Pump current, divider delay and the static offset (the mean
-# offset over the last 20 cycles, fb ahead of ref) are the loop bench's as well, and R, C1
-# and the pump node's capacitance with the varactors and the sense branch are the model
-# bench's. The logic clock delays and the hold settling were measured once with the kit at typ:
-# ref to clk_log 126 and 151 ps, fb falling to clk_mon 291 and 317 ps (rising and
-# falling edges, the model takes the mean), and vtune 15 mV from v_mid 1.0 us after hold
-# is asserted from 0.05 V, which a single time constant of 280 ns matches.
+# Typical plant
+# Typed in from the typ model bench run of the re-centred loop (C2 of 1.0 pF, R 4.0 kOhm, C1 50 pF,
+# five pump units), which simulated the VCO core and bank from the extracted layout and every
+# other cell from the schematic. That run measured the band frequencies at v_mid, R, C1, C2 (the
+# pump node, the pump's own capacitance and wire included), R3, C3 (the varactors at the lock
+# point), the sense branch, the pump's DC curve, its current at the lock point (icp), the divider
+# delay and the detector's zero-charge lag (fb 2.0 ps behind ref, so static_offset is negative).
+# The hold time constant is that bench's hold deck rerun at typ after the hold gate was widened
+# and the v_mid divider lowered to a 1.5 kOhm source. v_low and v_high are the pump's reach on the same DC sweep
+# (pump.txt), and K_vco is the slope of the run's band 3 tuning staircase at its lock point of
+# 0.6085 V. The sweep stops 20 mV short of each rail. The curve's end points at 0 and 1.2 V are
+# extrapolated to no current, because a source with no headroom left gives none.
+# The logic clock delays were measured once with the kit at typ: ref to clk_log 126 and 151 ps,
+# fb falling to clk_mon 291 and 317 ps (rising and falling edges, the model takes the mean).
 TYP = PlantParams(
-    band_hz=(6.6606e9, 6.5529e9, 6.4386e9, 6.3544e9, 6.2592e9, 6.1738e9, 6.0902e9, 6.0091e9),
-    kvco_hz_per_v=576e6,
+    band_hz=(6.6550e9, 6.5624e9, 6.4703e9, 6.3999e9, 6.3254e9, 6.2497e9, 6.1789e9, 6.1151e9),
+    kvco_hz_per_v=570e6,
     v_mid=0.6,
-    v_low=0.05,
-    v_high=1.15,
-    icp=151e-6,
-    r=8.88e3,
-    c1=19.9e-12,
-    c2=0.77e-12,
-    hold_tau=280e-9,
+    v_low=0.06,
+    v_high=1.11,
+    icp=251.6e-6,
+    pump_voltage=(0.00, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07, 0.08, 0.09, 0.10, 0.11, 0.12, 0.13, 0.14, 0.15,
+                  0.17, 0.19, 0.21, 0.24, 0.27, 0.33, 0.50, 0.73, 0.83, 0.88, 0.91, 0.94, 0.96, 0.98, 1.00,
+                  1.02, 1.04, 1.06, 1.08, 1.10, 1.12, 1.14, 1.16, 1.18, 1.20),
+    pump_up=(158.4e-6, 158.4e-6, 161.3e-6, 164.5e-6, 168.1e-6, 172.1e-6, 176.5e-6, 181.4e-6, 186.8e-6, 192.5e-6,
+             198.4e-6, 204.3e-6, 210.1e-6, 215.4e-6, 220.3e-6, 228.6e-6, 234.7e-6, 239.1e-6, 243.3e-6, 245.6e-6,
+             247.9e-6, 250.4e-6, 251.4e-6, 249.9e-6, 247.1e-6, 243.7e-6, 238.0e-6, 232.3e-6, 224.9e-6, 215.5e-6,
+             203.9e-6, 190.0e-6, 173.9e-6, 155.5e-6, 134.9e-6, 112.1e-6, 87.1e-6, 60.1e-6, 31.0e-6, 0.0),
+    pump_dn=(0.0, 42.0e-6, 61.3e-6, 79.5e-6, 96.5e-6, 112.5e-6, 127.4e-6, 141.1e-6, 153.9e-6, 165.6e-6,
+             176.3e-6, 186.0e-6, 194.7e-6, 202.6e-6, 209.6e-6, 221.1e-6, 229.7e-6, 236.0e-6, 242.1e-6, 245.5e-6,
+             248.6e-6, 251.3e-6, 252.1e-6, 252.2e-6, 252.2e-6, 252.3e-6, 252.3e-6, 252.3e-6, 252.3e-6, 252.3e-6,
+             252.3e-6, 252.3e-6, 252.3e-6, 252.3e-6, 252.3e-6, 252.3e-6, 252.4e-6, 252.4e-6, 252.4e-6, 252.4e-6),
+    r=4.001e3,
+    c1=49.99e-12,
+    c2=1.175e-12,
+    r3=2048.0,
+    c3=0.7614e-12,
+    r_sense=499.0e3,
+    c_sense=0.1022e-12,
+    hold_tau=687e-9,
     div_delay=618e-12,
     log_delay=139e-12,
     mon_delay=304e-12,
-    static_offset=1.7e-12,
+    static_offset=-2.0e-12,
 )
 
 # two simulators at once, about equal in length

@@ -35,7 +35,8 @@ MODEL_LEVELS = 7
 LOOP_SPLIT = 0.05
 
 # detector and pump near lock
-DETECTOR_LAGS = (0.0, 60e-12)
+DETECTOR_LAGS = (-100e-12, -40e-12, -20e-12, 0.0, 20e-12, 40e-12, 60e-12, 120e-12)
+DETECTOR_SPAN = 30e-12
 DETECTOR_PERIODS = 4
 DETECTOR_SKIP = 1
 DETECTOR_STEP = 2e-12
@@ -246,7 +247,8 @@ class Bench:
 
         ref and fb come from 50 ohm sources with 50 ps edges through kit inverters, fb placed at
         each of DETECTOR_LAGS behind ref for DETECTOR_PERIODS periods, the pump working into the
-        filter and the varactors of a core whose tail is off.
+        filter and the varactors of a core whose tail is off. Also returns when the charge that a
+        change of lag adds reaches the filter, after the ref edge.
         """
         vdd = self.vdd
         start = 2e-9
@@ -289,15 +291,29 @@ class Bench:
         fb_edges = crossings(*waves["fb"], 0.5 * vdd, "rise")
         if ref_edges.size < len(shifts):
             raise BenchError(f"detector: {ref_edges.size} reference edges, {len(shifts)} needed")
-        lags, charges = [], []
+        lags, charges, moments = [], [], []
+        current = waves["probe"][1]
         for index, edge in enumerate(ref_edges[:len(shifts)]):
             if index % DETECTOR_PERIODS < DETECTOR_SKIP or edge - 1e-9 + T_REF > time[-1]:
                 continue
             lags.append(float(fb_edges[np.argmin(np.abs(fb_edges - edge))] - edge))
-            charges.append(lockmeas.window_mean(time, waves["probe"][1], edge - 1e-9, edge - 1e-9 + T_REF) * T_REF)
-        offset, gain = lockmeas.zero_charge_lag(lags, charges)
-        log(f"detector: no net charge with fb {offset * 1e12:+.1f} ps from ref, gain {gain * 1e6:.1f} uA of charge a second of lag")
-        return offset, gain
+            window = (edge - 1e-9, edge - 1e-9 + T_REF)
+            charges.append(lockmeas.window_mean(time, current, *window) * T_REF)
+            moments.append(lockmeas.window_mean(time, (time - edge) * current, *window) * T_REF)
+
+        # slope and latency at the lock point, from placements on both sides of it
+        offset, gain = lockmeas.lock_point_gain(lags, charges, DETECTOR_SPAN)
+        latency = lockmeas.charge_latency(charges, moments)
+        table = []
+        for lag in DETECTOR_LAGS:
+            near = [(placed, charge) for placed, charge in zip(lags, charges) if abs(placed - lag) < 10e-12]
+            if not near:
+                raise BenchError(f"detector: no period measured with fb {lag * 1e12:+.0f} ps behind ref")
+            table.append(np.mean(near, axis=0))
+            log(f"detector: fb {lag * 1e12:+.0f} ps behind ref gives {table[-1][1] * 1e15:+.2f} fC a period")
+        log(f"detector: no net charge with fb {offset * 1e12:+.1f} ps from ref, gain {gain * 1e6:.1f} uA of charge "
+            f"a second of lag, charge {latency * 1e12:.0f} ps after the ref edge")
+        return offset, gain, latency, np.array(table)
 
     # oscillator alone
     def oscillator(self, bands, vin):
@@ -531,9 +547,11 @@ class Bench:
 class Loop:
     """Model parameters against vtune, from the element, pump and oscillator measurements."""
 
-    def __init__(self, elements, pump, levels, fast_share, tau, detector=None):
+    def __init__(self, elements, pump, levels, fast_share, tau, detector=None, latency=0.0):
         self.elements = elements
         self.detector = detector
+        self.latency = latency
+        self.charges = None
         self.pump_voltage, self.pump_up, self.pump_dn = pump
         vtune, frequency, charge = levels
         order = np.argsort(vtune)
@@ -546,6 +564,25 @@ class Loop:
 
     def kvco(self, vtune):
         return float(self.curve.derivative()(vtune))
+
+    def charge_curve(self):
+        """Net charge of a pairing against its lag, from the detector's placements.
+
+        Near lock the PFD's pulses grow faster than the lag, so the charge follows the measured
+        placements, and beyond them it grows at the pump's own current.
+        """
+        if self.detector is None or self.charges is None:
+            raise BenchError("the detector's placements are not measured")
+        lags, charges = self.charges[:, 0], self.charges[:, 1]
+        current = self.pump_current(self.detector[2])
+
+        def charge(lag):
+            if lag < lags[0]:
+                return charges[0] + current * (lag - lags[0])
+            if lag > lags[-1]:
+                return charges[-1] + current * (lag - lags[-1])
+            return float(np.interp(lag, lags, charges))
+        return charge, current
 
     def pump_current(self, vtune):
         return 0.5 * float(np.interp(vtune, self.pump_voltage, self.pump_up) + np.interp(vtune, self.pump_voltage, self.pump_dn))
@@ -564,7 +601,7 @@ class Loop:
         return LoopParams(icp=icp, r=e["r"], c1=e["c1"], c2=e["c2"] + e["pump_c"] + e["wire_cp_out"],
                           r3=e["r3"], c3=c3 + e["wire_vtune"], r_sense=e["r_sense"], c_sense=e["c_sense"],
                           kvco=kvco, kvco_fast=self.fast_share * kvco, vco_tau=self.tau,
-                          divide=DIVIDE, f_ref=F_REF)
+                          divide=DIVIDE, f_ref=F_REF, latency=self.latency)
 
     def lock_point(self, target=F_OUT):
         return tuning.vtune_for(self.vtune, self.frequency, target)
@@ -575,7 +612,7 @@ def figure(name, value, digits=4):
 
 
 def lock_range_cases(loop, middle, residual, name):
-    """Model cases over the reachable lock range of one band: (label, margin, crossover, closed bw, K, vtune)."""
+    """Model cases over the reachable lock range of one band: (label, margin, crossover, closed bw, K, vtune, margins)."""
     low, high = middle * (1 - residual / 100), middle * (1 + residual / 100)
     grid = np.linspace(loop.vtune[0], loop.vtune[-1], 241)
     inside = grid[(loop.curve(grid) >= low) & (loop.curve(grid) <= high)]
@@ -585,7 +622,7 @@ def lock_range_cases(loop, middle, residual, name):
     for vtune in inside[::4].tolist() + [inside[-1]]:
         model = LoopModel(loop.params(vtune))
         cases.append((f"{name} at {vtune:.3f} V", model.phase_margin(), model.crossover(), model.closed_loop_bw(),
-                      model.params.kvco, vtune))
+                      model.params.kvco, vtune, model.margins()))
     return cases
 
 
@@ -613,12 +650,16 @@ def run_model(bench):
         loops[candidate] = Loop(elements, pump, (v, f, q), share, tau)
         slow[candidate] = means[len(means) // 2]
 
-    # detector gain and offset at the search band's lock point
+    # detector and divider latency at the search band's lock point
     lock_vtune = loops[band].lock_point()
-    offset, gain = bench.detector(lock_vtune)
+    offset, gain, pump_latency, _ = bench.detector(lock_vtune)
+    preview = bench.preview("delays", band, bench.v_mid, slow[band], MODEL_PREVIEW)
+    latency = preview["div_delay"] + pump_latency
+    log(f"latency: divider {preview['div_delay'] * 1e12:.0f} ps and detector to charge {pump_latency * 1e12:.0f} ps")
     cases = []
     for candidate in candidates:
         loops[candidate].detector = (offset, gain, lock_vtune)
+        loops[candidate].latency = latency
         cases += lock_range_cases(loops[candidate], middles[candidate], residual, f"band {candidate}")
 
     # margin and crossover at both K_vco ends and over the lock range
@@ -629,8 +670,11 @@ def run_model(bench):
     for title, case in (("lowest K_vco", low_k), ("highest K_vco", high_k)):
         log(f"{title}: {case[4] / 1e6:.0f} MHz/V at {case[5]:.3f} V ({case[0]}), margin {case[1]:.1f} deg, "
             f"crossover {case[2] / 1e6:.2f} MHz, closed loop {case[3] / 1e6:.2f} MHz")
+        log(f"{title}: {case[6].summary()}")
     log(f"worst margin at {worst.margin_case}, farthest crossover at {worst.crossover_case}")
+    log(f"worst margin: {by_label[worst.margin_case][6].summary()}")
     loops[band].detector = (offset, gain, lock_vtune)
+    loops[band].latency = latency
     nominal = loops[band].params(lock_vtune)
     print(f"band = {band}")
     figure("kvco_min_mhz_per_v", low_k[4] / 1e6)
@@ -641,6 +685,8 @@ def run_model(bench):
     figure("bw_kvco_max_mhz", high_k[2] / 1e6)
     figure("pm_deg", worst.margin)
     figure("bw_mhz", worst.crossover / 1e6)
+    figure("pm_unsampled_deg", min(case[6].unsampled_margin for case in cases))
+    figure("latency_ps", latency * 1e12)
     figure("closed_loop_bw_mhz", by_label[worst.crossover_case][3] / 1e6)
     figure("closed_loop_bw_min_mhz", min(case[3] for case in cases) / 1e6)
     figure("closed_loop_bw_max_mhz", max(case[3] for case in cases) / 1e6)
@@ -654,11 +700,11 @@ def run_model(bench):
     figure("r_c1_ns", nominal.r * nominal.c1 * 1e9)
     figure("vtune_lock_v", lock_vtune)
 
-    # logic clocks, divider and PFD from the whole deck with the pump off
-    preview = bench.preview("delays", band, bench.v_mid, slow[band], MODEL_PREVIEW)
+    # logic clocks and hold from the whole deck with the pump off
     hold_tau = bench.hold_tau()
     reach = lockmeas.pump_reach(*pump)
     figure("div_delay_ps", preview["div_delay"] * 1e12)
+    figure("pump_latency_ps", pump_latency * 1e12)
     figure("reset_ps", preview["reset"] * 1e12)
     figure("hold_tau_ns", hold_tau * 1e9)
 
@@ -687,9 +733,13 @@ def run_model(bench):
     try:
         from kahti import logicsim
         from kahti.plant import PlantParams
+        # The sweep stops 20 mV short of each rail, where a source with no headroom is taken to give nothing.
+        voltage, up, dn = (values.tolist() for values in pump)
         plant = PlantParams(band_hz=tuple(float(f) for f in middles), kvco_hz_per_v=nominal.kvco,
                             v_mid=bench.v_mid, v_low=reach[0], v_high=reach[1], icp=nominal.icp,
-                            r=nominal.r, c1=nominal.c1, c2=nominal.c2 + nominal.c3 + nominal.c_sense, hold_tau=hold_tau,
+                            pump_voltage=[0.0, *voltage, bench.vdd], pump_up=[up[0], *up, 0.0], pump_dn=[0.0, *dn, dn[-1]],
+                            r=nominal.r, c1=nominal.c1, c2=nominal.c2, r3=nominal.r3, c3=nominal.c3,
+                            r_sense=nominal.r_sense, c_sense=nominal.c_sense, hold_tau=hold_tau,
                             div_delay=preview["div_delay"], log_delay=preview["log_delay"],
                             mon_delay=preview["mon_delay"], static_offset=-offset, f_ref=F_REF, divide=DIVIDE)
         times = []
@@ -712,9 +762,10 @@ def run_model(bench):
 def choose_preset(loop, lock_vtune, offset, cycles):
     """vtune start below lock that leaves the least movement over the last cycles of the run."""
     model = LoopModel(loop.params(lock_vtune))
+    charge, current = loop.charge_curve()
     best = None
     for below in np.arange(0.0, 0.1201, 0.005):
-        lags, _ = model.settle(cycles, PRESET_ERROR, -model.params.kvco * below, offset=offset)
+        lags, _ = model.settle(cycles, PRESET_ERROR, -model.params.kvco * below, charge=charge, current=current)
         tail = float(np.max(np.abs(lags[-LAST_CYCLES:] - lags[-1])))
         if best is None or tail < best[1]:
             best = (below, tail)
@@ -741,8 +792,12 @@ def run_loop(bench):
         raise BenchError(f"6.4 GHz needs vtune {lock:.3f} V at band {band}, outside the window")
     up, dn = float(np.interp(lock, voltage, up_curve)), float(np.interp(lock, voltage, dn_curve))
     log(f"band {band}: lock near {lock:.4f} V, K_vco {kvco / 1e6:.1f} MHz/V, UP {up * 1e6:.1f} uA, DN {dn * 1e6:.1f} uA")
-    offset, gain = bench.detector(lock)
+    offset, gain, pump_latency, loop.charges = bench.detector(lock)
     loop.detector = (offset, gain, lock)
+
+    # The divider's delay is measured by the preset run, which needs the preset, so the preset
+    # is chosen with the detector's latency alone.
+    loop.latency = pump_latency
 
     # start below lock by what the model says cancels the lag's charge
     cycles = int(SETTLE / T_REF) - 1
@@ -802,10 +857,14 @@ def run_loop(bench):
     frequency_error = (before.size - 1) / (before[-1] - before[0]) - F_OUT
     if not np.array_equal(edge_times, ref_edges[:edge_times.size]) or edge_times.size < ref_edges.size - 1:
         raise BenchError("a reference edge has no fb edge within half a period")
+    loop.latency = preset["div_delay"] + pump_latency
     model = LoopModel(loop.params(lock))
-    lags, _ = model.settle(errors.size, lag, frequency_error, offset=offset)
-    gap = lockmeas.largest_gap(errors, lags, PRESET_ERROR)
-    log(f"model from {lag * 1e12:.0f} ps and {frequency_error / 1e6:+.2f} MHz: largest gap {gap * PRESET_ERROR / 100 * 1e12:.1f} ps; "
+    charge, current = loop.charge_curve()
+    lags, _ = model.settle(errors.size, lag, frequency_error, charge=charge, current=current)
+    # The settling run's fb can fall away from the preview's (316 ps at fast, not traced), so the
+    # gap is a share of the step at the first edge rather than of the preset.
+    gap = lockmeas.largest_gap(errors, lags, abs(lag))
+    log(f"model from {lag * 1e12:.0f} ps and {frequency_error / 1e6:+.2f} MHz: largest gap {gap * abs(lag) / 100 * 1e12:.1f} ps; "
         f"last edge {lags[-1] * 1e12:+.1f} ps against {errors[-1] * 1e12:+.1f} ps")
     np.savetxt(bench.folder / "step_compare.txt", np.column_stack([edge_times, errors, lags]),
                header="ref edge (s), transistor fb - ref (s), model fb - ref (s)")
@@ -823,6 +882,7 @@ def run_loop(bench):
     figure("detector_gain_ua", gain * 1e6)
     figure("detector_offset_ps", offset * 1e12)
     figure("div_delay_ps", preset["div_delay"] * 1e12)
+    figure("pump_latency_ps", pump_latency * 1e12)
     figure("reset_ps", preset["reset"] * 1e12)
     figure("cost_ms_per_step", 1e3 * cpu / points)
     figure("settle_cpu_min", settle_cpu / 60)

@@ -339,3 +339,75 @@ D1 to D8, and D1 and D2 are findings 22 and 23 of the third review.
      - The benches read the netlist through ``kahti.spice.netlist_text``, which follows includes.
      - ``tests/test_netlist_text.py``, and the ``model``, ``loop``, ``pn`` and ``pump`` benches on
        the extracted core.
+
+Cases of the loop around the drawn C2
+-------------------------------------
+
+These cases were found when C2 was drawn and the loop re-centred on the drawn core. L1 is
+finding 24 of the third review, L2 finding 25 and L6 finding 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - No C2 was drawn. The ripple pole rested on 0.16 pF of pump output and the varactors behind
+       R3, so at fast the margin fell by about 1° for every 100 fF on the pump node, and each
+       pump pulse lifted the pump node by I_cp·R at once.
+     - serious
+     - C2 of 1.0 pF cap_cmim, 3.4 times the 0.29 pF of pump output, sense branch and wire. Pump
+       at five units (251 µA at typ), R 4.0 kΩ, C1 50 pF (``doc/notes/loop-c2-drawn.md``).
+     - ``model`` bench at typ, slow and fast: margin and crossover at every lock point and both
+       K_vco ends. ``pump`` bench: spur and UP and DN currents at both window ends.
+   * - L2
+     - The model's exp(−sT/2) overstated the sampling lag while the divider delay and the
+       detector-to-pump latency were left out, and the detector gain came from two placements
+       on one side of lock. The margins came from a hand-written root search.
+     - serious
+     - The open loop is a ``control`` transfer function, the sampled loop its exact discrete-time
+       form with the latency, and the margin comes from ``control.stability_margins``. The
+       detector's gain is the slope over placements on both sides of the zero-charge lag. The
+       plant's pump follows the pump's DC curve and its pump node carries C2 alone.
+     - ``tests/test_phasemodel.py`` (a pure delay, K/(z − 1) in closed form, the sampled loop
+       against the event-driven settling run and against G summed over its images, both orders
+       of ``spread``, garbled inputs), ``tests/test_lockmeas.py``, ``tests/test_plant.py``.
+   * - L3
+     - The detector's gain near lock is 1.4 to 1.6 times the pump current, because the PFD's
+       pulse widths move faster than the lag. Filter values chosen from the pump current alone
+       (R 5.6 kΩ, C1 32 pF) gave 48.5° and a crossover up to 5.7 MHz.
+     - serious
+     - R chosen from the measured gain, and C1 raised to keep the zero near a fifth of the
+       crossover.
+     - ``model`` bench at typ, slow and fast (``detector_gain_ua`` beside ``icp_ua``).
+   * - L4
+     - With the model's settling run at the gain near lock for every pulse, the loop bench's
+       model comparison missed its row (24.0 % at typ, 26.3 % at fast).
+     - serious
+     - The settling run takes each pairing's charge from the detector's placements and grows it
+       at the pump's current beyond them (``doc/notes/model-detector-charge.md``).
+     - ``loop`` bench at typ, slow and fast (``model_error_pct``). ``tests/test_phasemodel.py``.
+   * - L5
+     - The wider pump switches moved the detector's zero-charge lag to +16, +24 and +6 ps, and C1
+       of 50 pF took vtune too long to reach v_mid with hold asserted, so the logic bench's
+       lost-reference case left vtune 40.3 mV from v_mid after 2 µs (limit 20 mV).
+     - serious
+     - PFD trim cut from 2.3 to 0.6 kΩ. Hold gate widened fourfold and the v_mid divider lowered
+       to a 1.5 kΩ source, which takes the hold time constant from 1133 to 687 ns at typ.
+     - Detector deck at typ, slow and fast (``doc/notes/pfd-offset-trim.md``). ``logic`` bench
+       (``reference_lost``) on the typical plant of the new filter.
+   * - L6
+     - On a frequency step from the window's bottom end at slow the model departed from the
+       transistors (lag peak 711 ps against 538 ps), and a wobble rode on the settling tail.
+     - serious
+     - A large-signal settling model (``kahti.stepmodel``) that follows the measured tuning curve,
+       the pump's DC curve, the charge that a held pump gives for each lag and the equaliser's
+       fitted response. The wobble is the pump's equaliser loop, which rings with a 164 ns period
+       (``doc/notes/loop-frequency-step.md``).
+     - ``make freqstep`` outside CI, at slow on the final filter, a step of −148.7 MHz: peak lag
+       1577 ps on transistors against 1620 ps in the large-signal model (13.7 %), while the linear
+       model misses by 60.7 %. The top end of the window and the other corners were not run.

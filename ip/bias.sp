@@ -10,8 +10,8 @@ xmninv enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68
 * filter, and the reference must not move with it.
 xrreft vdd vref vss rppd w=1u l=184.6u b=0 $ 48 kOhm, 12.5 uA reference divider
 xrrefb vref vss vss rppd w=1u l=184.6u b=0 $ equal half
-xrtop vdd v_mid vss rppd w=1u l=46.1u b=0 $ 12 kOhm, 6 kOhm source for the hold gate
-xrbot v_mid vss vss rppd w=1u l=46.1u b=0 $ equal half
+xrtop vdd v_mid vss rppd w=1u l=11.5u b=0 $ 3 kOhm, a 1.5 kOhm source, because C1 charges through it while hold is asserted
+xrbot v_mid vss vss rppd w=1u l=11.5u b=0 $ equal half
 
 * force VDD/2 across the reference resistor
 * Every PMOS on pg runs at 2.5 uA/um and 1 um, as the amplifier loads do, so pg sits at

@@ -18,17 +18,17 @@ xmncn vcn vcn vss vss sg13_lv_nmos w=0.8u l=0.5u ng=1 ad=0.272p as=0.272p pd=2.2
 xmncp vcp i_ref vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 25 uA for vcp
 xmpcp vcp vcp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ narrow diode sets the source drain near 0.15 V
 
-* down current, 3 units
-xmndn sn i_ref vss vss sg13_lv_nmos w=30u l=1u ng=12 ad=5.1p as=5.95p pd=34.08u ps=39.76u $ 150 uA, 3x the input unit for the measured K_vco
-xmndnc cn vcn sn vss sg13_lv_nmos w=30u l=0.25u ng=12 ad=5.1p as=5.95p pd=34.08u ps=39.76u $ cascode
-xmndnsw dno dn cn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ steering switch, about 30 mV on
-xmndnd dump dnb cn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ steering switch to dump
+* down current, 5 units
+xmndn sn i_ref vss vss sg13_lv_nmos w=50u l=1u ng=20 ad=8.5p as=9.35p pd=56.8u ps=62.48u $ 250 uA, 5x the input unit, so R and its noise are low beside C2
+xmndnc cn vcn sn vss sg13_lv_nmos w=50u l=0.25u ng=20 ad=8.5p as=9.35p pd=56.8u ps=62.48u $ cascode
+xmndnsw dno dn cn vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.4p as=4.08p pd=23.4u ps=28.08u $ steering switch, about 40 mV on, narrow for a small output capacitance
+xmndnd dump dnb cn vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.4p as=4.08p pd=23.4u ps=28.08u $ steering switch to dump
 
-* up current, 3 units
-xmpup sp vp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ad=4.08p as=5.44p pd=26.04u ps=34.72u $ 150 uA at low overdrive for headroom
-xmpupc cp vcp sp vdd sg13_lv_pmos w=24u l=0.25u ng=6 ad=4.08p as=5.44p pd=26.04u ps=34.72u $ cascode
-xmpupsw upo upb cp vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ steering switch
-xmpupd dump up cp vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ steering switch to dump
+* up current, 5 units
+xmpup sp vp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ 250 uA at low overdrive for headroom
+xmpupc cp vcp sp vdd sg13_lv_pmos w=40u l=0.25u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ cascode
+xmpupsw upo upb cp vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ steering switch
+xmpupd dump up cp vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ steering switch to dump
 
 * replica, one unit each side, switches on
 xmprep rsp vp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ one unit of the up source
@@ -77,6 +77,6 @@ xcdump dump vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, absorbs switching steps
 * disable
 * cp_en opens the output path only, so the sources and the equaliser stay settled
 * and the first pulse after enable already has the full, matched current.
-xmpen out enb upo vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u $ as the up switch, 20 mV on
-xmnen out cp_en dno vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ as the down switch
+xmpen out enb upo vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ as the up switch, 25 mV on
+xmnen out cp_en dno vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.4p as=4.08p pd=23.4u ps=28.08u $ as the down switch
 .ends cp

@@ -11,11 +11,11 @@ xrst rstb qup qdn vdd vss sg13g2_nand2_1
 * sharpen the flop outputs
 * The up side is held back by an rppd into its second inverter. Near lock the down
 * switches deliver less charge than the up switches for the same pulse, so without it
-* the net charge is zero with fb 22 to 29 ps ahead of ref at mid-window and 36 to 43 ps
-* ahead at 0.43 V (hand runs of the pump bench's error deck, schematic). An RC moves
-* less over the corners than a gate load: 2.3 kOhm leaves -17 to +7 ps over the window.
+* the net charge is zero with fb well ahead of ref. An RC moves less over the corners
+* than a gate load. With the five-unit pump, 0.6 kOhm leaves -5 to +7 ps of lag at the
+* lock point over the three corners.
 xups1 ups1 qup vdd vss sg13g2_inv_1
-xrdlyup ups1 ups1r vss rppd w=1u l=8.6u b=0 $ 2.3 kOhm into the gate, trims the static offset
+xrdlyup ups1 ups1r vss rppd w=1u l=2.2u b=0 $ 0.6 kOhm into the gate, trims the static offset
 xups2 ups ups1r vdd vss sg13g2_inv_2
 xdns1 dns1 qdn vdd vss sg13g2_inv_1
 xdns2 dns dns1 vdd vss sg13g2_inv_2

@@ -3,7 +3,7 @@ import pytest
 
 from kahti.lockmeas import (correction_ok, cycle_count, cycle_points, first_move, harmonic_amplitude, largest_gap,
                              lock_error, mean_power, offset_and_residual, phase_errors, pump_reach, settled_levels, stage_delay,
-                             zero_charge_lag,
+                             zero_charge_lag, charge_latency, lock_point_gain,
                              window_drift)
 from kahti.waves import WaveformError
 
@@ -238,3 +238,37 @@ def test_zero_charge_lag():
         zero_charge_lag([0.0, 0.0], [1e-15, 2e-15])
     with pytest.raises(WaveformError):
         zero_charge_lag(lags, charges[:3])
+
+
+def test_charge_latency():
+    print("a change of lag that arrives 480 ps after the ref edge")
+    lags = np.array([-40e-12, 0.0, 40e-12])
+    charges = 150e-6 * lags
+    moments = charges * 480e-12 + 3e-24
+    assert charge_latency(charges, moments) == pytest.approx(480e-12, rel=1e-9)
+    with pytest.raises(WaveformError):
+        charge_latency(charges, -moments)
+    with pytest.raises(WaveformError):
+        charge_latency([1e-15, 1e-15], [1e-24, 2e-24])
+    with pytest.raises(WaveformError):
+        charge_latency(charges, moments[:2])
+    with pytest.raises(WaveformError):
+        charge_latency(charges, moments * np.nan)
+
+
+def test_lock_point_gain():
+    print("a detector whose slope bends at zero lag: 280 uA below, 400 uA above, zero at +15 ps")
+    lags = np.repeat([-40e-12, -20e-12, 0.0, 20e-12, 40e-12, 60e-12], 3)
+    charges = np.where(lags < 0, 280e-6 * lags, 400e-6 * lags) - 6e-15
+    offset, gain = lock_point_gain(lags, charges, 30e-12)
+    assert offset == pytest.approx(15e-12, rel=1e-6)
+    assert gain == pytest.approx(400e-6, rel=1e-6)
+    print("the same placements in reverse order")
+    assert lock_point_gain(lags[::-1], charges[::-1], 30e-12) == pytest.approx((offset, gain))
+    print("no zero within the placements, and too narrow a span, fail")
+    with pytest.raises(WaveformError):
+        lock_point_gain(lags, charges + 1e-13, 30e-12)
+    with pytest.raises(WaveformError):
+        lock_point_gain(lags, charges, 5e-12)
+    with pytest.raises(WaveformError):
+        lock_point_gain(lags, charges * np.nan, 30e-12)

@@ -4,6 +4,7 @@ import dataclasses
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kahti import logicsim
@@ -13,11 +14,16 @@ from kahti.plant import PlantParams
 CASES = Path(__file__).resolve().parent / "cases"
 NAMES = ["reset_unknowns", "cold_start_mid_0", "monitor_accuracy", "monitor_flag", "stuck_bit2_high",
          "stuck_bit2_low", "drift_latched_edge"]
+
+# A made-up pump curve, not a measured one. Each source falls to half its current at 0.05 V
+# (DN) or 1.15 V (UP) and to none at its rail.
+VOLTS = np.linspace(0.0, 1.2, 121)
 PARAMS = PlantParams(
     band_hz=(6.695e9, 6.590e9, 6.487e9, 6.384e9, 6.295e9, 6.207e9, 6.120e9, 6.034e9),
-    kvco_hz_per_v=616e6, v_mid=0.6, v_low=0.05, v_high=1.15, icp=150e-6, r=9.4e3, c1=18.9e-12,
-    c2=1.0e-12, hold_tau=280e-9, div_delay=631e-12, log_delay=139e-12, mon_delay=304e-12,
-    static_offset=25.8e-12)
+    kvco_hz_per_v=616e6, v_mid=0.6, v_low=0.05, v_high=1.15, icp=150e-6,
+    pump_voltage=VOLTS, pump_up=150e-6 * np.tanh((1.2 - VOLTS) / 0.091), pump_dn=150e-6 * np.tanh(VOLTS / 0.091),
+    r=9.4e3, c1=18.9e-12, c2=0.16e-12, r3=2.0e3, c3=0.76e-12, r_sense=500e3, c_sense=0.1e-12,
+    hold_tau=280e-9, div_delay=631e-12, log_delay=139e-12, mon_delay=304e-12, static_offset=25.8e-12)
 
 
 def records():

@@ -17,6 +17,8 @@ SEARCH_THRESHOLD = 1 - 2 / 256
 COLD_START_LIMIT_US = 30.0
 LOCK_WINDOW_US = 1.28
 MONITOR_WINDOW_US = 40.96
+LOCK_WINDOW_COUNT = 64
+QUALIFY_COUNTS = (63, 65)
 
 
 def typ():
@@ -32,8 +34,16 @@ def band3_at(params, frequency):
     return scaled(params, frequency / params.band_hz[3])
 
 
+def pump_ends(params):
+    """Highest voltage at which DN and lowest at which UP gives no current."""
+    curve = list(zip(params.pump_voltage, params.pump_up, params.pump_dn))
+    bottom = max(volts for volts, _, dn in curve if dn == 0 and volts < params.v_mid)
+    top = min(volts for volts, up, _ in curve if up == 0 and volts > params.v_mid)
+    return bottom, top
+
+
 def top_of_band(params, band):
-    return params.band_hz[band] + params.kvco_hz_per_v * (params.v_high - params.v_mid)
+    return params.band_hz[band] + params.kvco_hz_per_v * (pump_ends(params)[1] - params.v_mid)
 
 
 def high(signal):
@@ -331,11 +341,17 @@ async def band_step(dut, checks):
     checks.rule(name == "lol", "no lol within 3 us of the step")
     checks.rule(at - begin <= LOCK_WINDOW_US, f"lol {at - begin:.2f} us after the step, one window is {LOCK_WINDOW_US} us")
     await Timer(max(round((begin + LOCK_WINDOW_US - loop.seconds() * 1e6) * 1e6), 1), "ps")
-    checks.rule(abs(plant.vtune - params.v_high) < 1e-3, f"vtune {plant.vtune:.3f} V one window after the step, not on the rail")
+    checks.rule(plant.vtune > params.v_high, f"vtune {plant.vtune:.3f} V one window after the step, not past v_high")
     checks.note(f"lol {(at - begin) * 1e3:.0f} ns after the step, vtune {plant.vtune:.3f} V one window after it")
 
 
 # stuck band bits
+
+def stuck_scale(params, band, count, vtune):
+    """Band scale at which `band` gives `count` clk_mon cycles a lock window with vtune at `vtune`."""
+    frequency = count / LOCK_WINDOW_COUNT * F_TARGET
+    return (frequency - params.kvco_hz_per_v * (vtune - params.v_mid)) / params.band_hz[band]
+
 
 async def stuck(dut, checks, factor, bit, value):
     params = scaled(typ(), factor)
@@ -347,17 +363,26 @@ async def stuck(dut, checks, factor, bit, value):
     checks.rule(at <= 30.0, f"flagged at {at:.2f} us, after 30 us")
     if name == "cal_fail":
         checks.figures["stuck_flag_us"] = at
-    checks.note(f"{name} at {at:.2f} us, logic band {int(dut.band.value)}, bank band {plant.physical_band}, vtune {plant.vtune:.3f} V")
+    checks.note(f"bands scaled by {factor:.4f}; {name} at {at:.2f} us, logic band {int(dut.band.value)}, "
+                f"bank band {plant.physical_band}, vtune {plant.vtune:.3f} V")
 
 
-@case("band bit 2 stuck at 1, VCO 4.5 % slow so band 0 is needed")
+# The bands are scaled so that the stuck bank's band nearest the target counts 62 or 66 cycles
+# of a 64-cycle lock window with vtune at the end of the pump curve, where the pushing source
+# gives no more current. Lock qualifies only on 63 to 65, so no band the bank can take locks.
+
+@case("band bit 2 stuck at 1, VCO slow so band 0 is needed")
 async def stuck_bit2_high(dut, checks):
-    await stuck(dut, checks, 0.955, 2, 1)
+    params = typ()
+    factor = stuck_scale(params, 4, QUALIFY_COUNTS[0] - 1, pump_ends(params)[1])
+    await stuck(dut, checks, factor, 2, 1)
 
 
-@case("band bit 2 stuck at 0, VCO 6.5 % fast so band 7 is needed")
+@case("band bit 2 stuck at 0, VCO fast so band 7 is needed")
 async def stuck_bit2_low(dut, checks):
-    await stuck(dut, checks, 1.065, 2, 0)
+    params = typ()
+    factor = stuck_scale(params, 3, QUALIFY_COUNTS[1] + 1, pump_ends(params)[0])
+    await stuck(dut, checks, factor, 2, 0)
 
 
 # monitor

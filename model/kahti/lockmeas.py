@@ -281,3 +281,45 @@ def zero_charge_lag(lags, charges):
     if not slope > 0:
         raise WaveformError(f"the charge falls as fb lags ({slope:.3g} A): UP and DN are swapped")
     return float(-intercept / slope), float(slope)
+
+
+
+def lock_point_gain(lags, charges, span):
+    """Zero-charge lag and the detector's slope there, from the placements within `span` of it.
+
+    The charge against lag bends where UP and DN trade places, so the slope is fitted only near
+    the zero, and placements on both sides of it are required.
+    """
+    lags = np.asarray(lags, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if lags.shape != charges.shape or lags.size < 2 or not (np.all(np.isfinite(lags)) and np.all(np.isfinite(charges))):
+        raise WaveformError("the detector's gain needs two or more finite (lag, charge) pairs")
+    placed = np.unique(np.round(lags, 12))
+    means = np.array([charges[np.isclose(lags, lag, rtol=0, atol=0.5e-12)].mean() for lag in placed])
+    rising = np.nonzero((means[:-1] < 0) & (means[1:] >= 0))[0]
+    if rising.size != 1:
+        raise WaveformError(f"the charge crosses zero upwards {rising.size} times over the placements")
+    low, high = rising[0], rising[0] + 1
+    first = placed[low] - means[low] * (placed[high] - placed[low]) / (means[high] - means[low])
+    near = np.abs(lags - first) <= span
+    if not (np.any(lags[near] < first) and np.any(lags[near] > first)):
+        raise WaveformError(f"no placements on both sides of the zero at {first * 1e12:+.1f} ps within {span * 1e12:.0f} ps")
+    return zero_charge_lag(lags[near], charges[near])
+
+def charge_latency(charges, moments):
+    """Time after the ref edge at which a change of lag reaches the filter as charge (s).
+
+    Each placement gives its charge a period and the charge's first moment about its ref edge;
+    the slope of moment against charge is the arrival time of the charge that a change of lag
+    adds or removes.
+    """
+    charges = np.asarray(charges, dtype=float)
+    moments = np.asarray(moments, dtype=float)
+    if charges.shape != moments.shape or charges.size < 2 or not (np.all(np.isfinite(charges)) and np.all(np.isfinite(moments))):
+        raise WaveformError("charge latency needs two or more finite (charge, moment) pairs")
+    if np.ptp(charges) <= 0:
+        raise WaveformError("the charges must differ")
+    latency = float(np.polyfit(charges, moments, 1)[0])
+    if not latency > 0:
+        raise WaveformError(f"the charge arrives {latency * 1e12:.0f} ps after the ref edge, before it")
+    return latency

@@ -29,9 +29,10 @@ of the loop, fed by the blocks' own measurements.
 ## Results
 
 Every figure below comes from the extracted layout of the oscillator core and its bank, with the
-schematic of every other block (the coil is a model). They are the figures of one
-clean-clone CI run (`signoff run signoff/kahti.toml`) on the present circuits, at typ, slow and fast
-where a row names no single corner. Phase noise, jitter, the 1/f³ corner and c0 are estimates from
+schematic of every other block (the coil is a model). They are the figures of
+`signoff sim signoff/kahti.toml BENCH --corner CORNER` runs of each bench on the present circuits,
+at typ, slow and fast where a row names no single corner, and the clean-clone CI run
+(`signoff run signoff/kahti.toml`) repeats the same decks. Phase noise, jitter, the 1/f³ corner and c0 are estimates from
 the ISF and `.noise`, because ngspice devices are silent in a transient. Margin, bandwidth, jitter
 and cold-start time come from the phase-domain model on the blocks' measured figures.
 
@@ -41,29 +42,29 @@ and cold-start time come from the phase-domain model on the blocks' measured fig
 | Highest frequency reached | ≥ 6.53 GHz | 6.721 GHz (fast) | `vco` | extracted core | met |
 | Band overlap, share of the band step | ≥ 20 % | 199.9 % (slow) | `vco` | extracted core | met |
 | Buffer swing at the serializer, differential pk-pk | ≥ 400 mV | 526 mV (slow) | `vco` | extracted core | met |
-| VCO phase noise at 1 MHz (estimated) | ≤ −102 dBc/Hz at slow | −112.1 dBc/Hz (slow) | `pn` | extracted core | met |
+| VCO phase noise at 1 MHz (estimated) | ≤ −102 dBc/Hz at slow | −112.0 dBc/Hz (slow) | `pn` | extracted core | met |
 | VCO 1/f³ corner (estimated, stretch) | < 500 kHz at typ | 193 kHz (typ) | `pn` | extracted core | met |
-| ISF c0 at the tank (stretch) | ≤ 0.05 at typ | 0.078 (typ) | `pn` | extracted core | missed |
-| Reference spur | ≤ −42 dBc | −59.9 dBc (slow) | `pump` | extracted core | met |
-| Static phase error under mismatch, 10 samples (stretch) | ≤ 50 ps | 26.8 ps (typ samples) | `pump` | extracted core | met |
-| Phase margin, worst over the lock range and both K_vco ends | ≥ 55° | 56.3° (fast) | `model` | extracted core | met |
-| Loop bandwidth (open-loop crossover), farthest from 4 MHz | 2.8 to 5.2 MHz | 4.89 MHz (slow) | `model` | extracted core | met |
-| Integrated jitter, 10 kHz to 100 MHz (estimated) | ≤ 1.5 ps at typ | 0.32 ps (typ) | `model` | extracted core | met |
-| Cold-start lock, band search included | ≤ 30 µs | 20.38 µs | `model` | extracted core | met |
-| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 4.7 ps (typ) | `loop` | extracted core | met |
-| Lock error at every corner | ≤ 50 ps | 19.8 ps (slow) | `loop` | extracted core | met |
+| ISF c0 at the tank (stretch) | ≤ 0.05 at typ | 0.077 (typ) | `pn` | extracted core | missed |
+| Reference spur | ≤ −42 dBc | −65.8 dBc (fast) | `pump` | extracted core | met |
+| Static phase error under mismatch, 10 samples (stretch) | ≤ 50 ps | 26.1 ps (typ samples) | `pump` | extracted core | met |
+| Phase margin, sampled loop with latency, worst over the lock range and both K_vco ends | ≥ 55° | 58.2° (slow) | `model` | extracted core | met |
+| Loop bandwidth (open-loop crossover), farthest from 4 MHz | 2.8 to 5.2 MHz | 3.39 MHz (fast) | `model` | extracted core | met |
+| Integrated jitter, 10 kHz to 100 MHz (estimated) | ≤ 1.5 ps at typ | 0.29 ps (typ) | `model` | extracted core | met |
+| Cold-start lock, band search included | ≤ 30 µs | 20.40 µs (fast) | `model` | extracted core | met |
+| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 20.2 ps (typ) | `loop` | extracted core | met |
+| Lock error at every corner | ≤ 50 ps | 20.2 ps (typ) | `loop` | extracted core | met |
 | VCO cycles over ten reference cycles, less 320 | 0 | 0 (every corner) | `loop` | extracted core | met |
 | First correction in the right direction | 1 | 1 (every corner) | `loop` | extracted core | met |
-| Model against transistors over the settling run | ≤ 20 % | 14.7 % (slow) | `loop` | extracted core | met |
-| Power of the locked loop | ≤ 36 mW at typ | 14.7 mW (typ) | `loop` | extracted core | met |
+| Model against transistors over the settling run | ≤ 20 % | 11.8 % (slow) | `loop` | extracted core | met |
+| Power of the locked loop | ≤ 36 mW at typ | 15.0 mW (typ) | `loop` | extracted core | met |
 | Lost reference flagged | ≤ 160 ns |  | `lostref` |  | not built |
 | Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 18, 0 | `logic` | RTL | met |
-| Monitor accuracy and flag | ≤ 0.1 %, 1 window | 0.043 %, 1 window | `logic` | RTL | met |
+| Monitor accuracy and flag | ≤ 0.1 %, 1 window | 0.047 %, 1 window | `logic` | RTL | met |
 | Stuck band flagged | ≤ 30 µs | 27.6 µs | `logic` | RTL | met |
 | Flow violations, setup and hold slack | 0, ≥ 0, ≥ 0 |  | `flow` |  | not built |
 | Window left after a temperature swing (project row) | ≥ 0 mV | 106 mV (slow) | `vco_drift` | extracted core | met |
 | Bias amplifier offset at −40 and 125 °C (project row) | ≤ 5 mV | 1.04 mV (slow) | `bias` | extracted core | met |
-| Bias currents after en and a supply ramp (project row) | ≤ 2 % | 0.0004 % | `bias` | extracted core | met |
+| Bias currents after en and a supply ramp (project row) | ≤ 2 % | 0.0004 % (fast) | `bias` | extracted core | met |
 | Bias start-up leg released (project row) | ≤ 0.5 µs | 0.065 µs | `bias` | extracted core | met |
 
 "Extracted core" means the merged extraction of the drawn oscillator core and band bank, with the
@@ -74,30 +75,40 @@ Other figures of the same run, for review:
 | figure | typ | slow | fast |
 |---|---|---|---|
 | band picked by the loop bench's search | 3 | 3 | 2 |
-| K_vco over the reachable lock range (MHz/V, `model`) | 498 to 599 | 533 to 682 | 442 to 545 |
-| margin at lowest / highest K_vco (°, `model`) | 58.1 / 57.8 | 58.9 / 57.0 | 56.5 / 56.7 |
-| crossover range (MHz, `model`) | 3.75 to 4.48 | 3.87 to 4.89 | 3.25 to 3.95 |
-| closed-loop −3 dB bandwidth (MHz, `model`) | 6.4 to 7.8 | 6.6 to 8.6 | 5.4 to 6.7 |
-| pump current, detector gain (µA, `model`) | 151, 184 | 127, 160 | 179, 196 |
-| static phase error, nominal (ps, `pump`) | 0.2 | 6.6 | 11.3 |
+| K_vco over the reachable lock range (MHz/V, `model`) | 499 to 596 | 533 to 683 | 443 to 545 |
+| margin at lowest / highest K_vco (°, `model`) | 59.8 / 59.2 | 60.0 / 58.2 | 58.3 / 58.7 |
+| worst margin without sampling, latency kept (°, `model`) | 58.8 | 58.1 | 58.3 |
+| crossover range (MHz, `model`) | 3.87 to 4.58 | 3.71 to 4.69 | 3.39 to 4.10 |
+| closed-loop −3 dB bandwidth (MHz, `model`) | 6.4 to 7.7 | 6.2 to 8.1 | 5.5 to 6.7 |
+| pump current, detector gain at lock (µA, `model`) | 252, 414 | 212, 335 | 298, 446 |
+| latency, divider and detector to charge (ps, `model`) | 1333 | 1715 | 1079 |
+| UP and DN at the window's low and high ends (µA, `pump`) | 247, 247 / 245, 252 | 206, 205 / 203, 212 | 293, 294 / 293, 299 |
+| static phase error, nominal (ps, `pump`) | 0.8 | 4.3 | 5.7 |
 | VCO amplitude, differential peak (V, `vco`) | 1.08 | 0.72 | 1.26 |
-| window left after a temperature swing (mV, `vco_drift`) | 255 | 106 | 228 |
-| divider delay, VCO to fb (ps, `loop`) | 619 | 834 | 479 |
-| mean offset, residual about it (ps, `loop`) | 2.8, 3.4 | 12.6, 7.2 | 12.8, 6.3 |
-| vtune drift over the last 20 cycles (µV, `loop`) | 1065 | 713 | 302 |
-| 2f0 ripple on vtune (mV, `loop`) | 65 | 38 | 73 |
-| power of the locked loop (mW, `loop`) | 14.7 | 11.3 | 18.7 |
+| window left after a temperature swing (mV, `vco_drift`) | 255 | 106 | 227 |
+| divider delay, VCO to fb (ps, `loop`) | 619 | 834 | 480 |
+| first phase error of the settling run (ps, `loop`) | 510 | 515 | 195 |
+| mean offset, residual about it (ps, `loop`) | 15.5, 5.8 | 0.1, 3.6 | 3.0, 5.3 |
+| vtune drift over the last 20 cycles (µV, `loop`) | 786 | 2492 | 3345 |
+| 2f0 ripple on vtune (mV, `loop`) | 64 | 38 | 72 |
+| power of the locked loop (mW, `loop`) | 15.0 | 11.5 | 19.0 |
+
+The filter is second order: R of 4.0 kΩ in series with C1 of 50 pF, and a drawn C2 of 1.0 pF,
+with R3 of 2 kΩ into the varactors. The pump has five units of 50 µA. The detector's gain at lock
+is about 1.5 times the pump current, because the PFD's pulse widths move faster than the lag near
+lock, and the filter is centred on that measured gain (`doc/notes/loop-c2-drawn.md`). The model's
+margin is that of the exact sampled loop with the divider's and the pump's latency, from
+`control.stability_margins` (`doc/notes/model-phase-domain.md`), and its settling run takes each
+pulse's charge from the detector's measured placements (`doc/notes/model-detector-charge.md`).
 
 The lock error is met at every corner once the PFD's up side is held back by an RC that trims the
 detector's static offset (`doc/notes/pfd-offset-trim.md`). The loop bench enables the pump about
 75 ns into its run, after the oscillator has settled from its start, so the settling run sees the
 loop's own response and counts 320 cycles at every corner (`doc/notes/loop-count-window.md`).
-The model meets the specification's 55° of margin everywhere and misses the plan's 57° at slow
-(56.9°) and at fast (56.3°), where the extracted core's K_vco is lowest (`doc/notes/loop-c1-drawn-core.md`). The stretch row on c0 is missed. The 1/f³ corner is set by
+The model meets the plan's 57° of margin and its 3.0 to 4.9 MHz crossover at every corner and both K_vco ends. The stretch row on c0 is missed. The 1/f³ corner is set by
 the flicker of the tail mirror and the bias block, which the tail gate's filter holds back
 (`doc/notes/pn-tail-flicker.md`). The jitter estimate by source is in `doc/phase_noise.png`. The
-crossing corners outside CI are in `doc/crossings.md`, where one pump mismatch sample at slow and
-cold misses the stretch limit on the static error.
+crossing corners outside CI are in `doc/crossings.md`.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -105,8 +116,9 @@ cold misses the stretch limit on the static error.
 
 ![Phase noise by source](doc/phase_noise.png)
 
-The plots come from the same CI run (`doc/plots.py`, from the `loop`, `vco` and `model` folders
-at typ). The phase noise plot is the model's estimate.
+The plots come from the same runs at typ (`doc/plots.py`, from the `loop`, `vco` and `model` run
+folders). The tuning curves were not redrawn, because the oscillator did not change. The phase
+noise plot is the model's estimate.
 
 The oscillator core and its band bank are drawn by `layout/vco_core.tcl` from the kit's device
 generators. `signoff run signoff/kahti_vco.toml` checks them with DRC and LVS and runs the vco
@@ -134,6 +146,7 @@ every failing item on the pending list `signoff/pending`, which CI prints.
 | `make model` | runs the model bench at typ, slow and fast |
 | `make noise-corners` | runs the pn bench and the model's jitter at every corner (CI runs them where a row judges them) |
 | `make crossings` | runs the bias, vco, div and pump benches at the crossing corners and writes `doc/crossings.md` |
+| `make freqstep` | runs the transistor loop on a frequency step from the window's bottom end at slow against the models, outside CI (`doc/notes/loop-frequency-step.md`) |
 | `make layout` | draws `vco_core` and `cap_bank` in Magic into `build/layout/` |
 | `make extracted` | extracts the drawn core with `signoff extract` and merges its fingers into `build/merged/vco_core.spice` |
 | `make layout-check` | runs signoff's DRC, LVS and extraction on the drawn cells alone |

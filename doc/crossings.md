@@ -13,64 +13,62 @@ Each block's shortest bench runs once at each corner below; every row result is 
 | bench | corner | row | result |
 |---|---|---|---|
 | bias | slow_cold | bias_offset | met on the schematic: 1.04485 mV (at most 5) (temp=125; 2 values from 0.93596 to 1.0449) |
-| bias | slow_cold | bias_settle | met on the schematic: 0.000113733 % (at most 2) (temp=125; 2 values from 9.2618e-05 to 0.00011373) |
-| bias | slow_cold | bias_leg_off | met on the schematic: 0.065474 us (at most 0.5) (temp=125; 2 values from 0.042551 to 0.065474) |
+| bias | slow_cold | bias_settle | met on the schematic: 0.000113695 % (at most 2) (temp=125; 2 values from 9.2643e-05 to 0.0001137) |
+| bias | slow_cold | bias_leg_off | met on the schematic: 0.0654705 us (at most 0.5) (temp=125; 2 values from 0.042553 to 0.065471) |
 | bias | fast_hot_low | bias_offset | met on the schematic: 0.633914 mV (at most 5) (temp=-40; 2 values from 0.46935 to 0.63391) |
-| bias | fast_hot_low | bias_settle | met on the schematic: 0.000255833 % (at most 2) (temp=125; 2 values from 0.00015618 to 0.00025583) |
-| bias | fast_hot_low | bias_leg_off | met on the schematic: 0.0474701 us (at most 0.5) (temp=125; 2 values from 0.029557 to 0.04747) |
+| bias | fast_hot_low | bias_settle | met on the schematic: 0.000255836 % (at most 2) (temp=125; 2 values from 0.00015618 to 0.00025584) |
+| bias | fast_hot_low | bias_leg_off | met on the schematic: 0.0474668 us (at most 0.5) (temp=125; 2 values from 0.029555 to 0.047467) |
 | bias | ss_passives_bcs | bias_offset | met on the schematic: 1.45407 mV (at most 5) (temp=125; 2 values from 1.1224 to 1.4541) |
-| bias | ss_passives_bcs | bias_settle | met on the schematic: 0.000441767 % (at most 2) (temp=-40; 2 values from 0.00027243 to 0.00044177) |
-| bias | ss_passives_bcs | bias_leg_off | met on the schematic: 0.0601211 us (at most 0.5) (temp=125; 2 values from 0.039295 to 0.060121) |
-| bias | ff_passives_wcs | bias_offset | met on the schematic: 0.398416 mV (at most 5) (temp=-40; 2 values from 0.064265 to 0.39842) |
-| bias | ff_passives_wcs | bias_settle | met on the schematic: 9.39372e-05 % (at most 2) (temp=125; 2 values from 8.7407e-05 to 9.3937e-05) |
-| bias | ff_passives_wcs | bias_leg_off | met on the schematic: 0.044763 us (at most 0.5) (temp=125; 2 values from 0.027619 to 0.044763) |
-| vco | slow_cold | vco_low_edge | met on the schematic: 5.97286 GHz (at most 6.27) |
-| vco | slow_cold | vco_high_edge | met on the schematic: 6.87381 GHz (at least 6.53) |
-| vco | slow_cold | band_overlap | met on the schematic: 186.107 % (at least 20) |
-| vco | slow_cold | out_swing | met on the schematic: 612.376 mV (at least 400) |
-| vco | fast_hot_low | vco_low_edge | met on the schematic: 6.05449 GHz (at most 6.27) |
-| vco | fast_hot_low | vco_high_edge | met on the schematic: 6.79281 GHz (at least 6.53) |
-| vco | fast_hot_low | band_overlap | met on the schematic: 272.701 % (at least 20) |
-| vco | fast_hot_low | out_swing | met on the schematic: 631.009 mV (at least 400) |
-| vco | ss_passives_bcs | vco_low_edge | met on the schematic: 6.21856 GHz (at most 6.27) |
-| vco | ss_passives_bcs | vco_high_edge | met on the schematic: 7.01754 GHz (at least 6.53) |
-| vco | ss_passives_bcs | band_overlap | met on the schematic: 276.766 % (at least 20) |
-| vco | ss_passives_bcs | out_swing | met on the schematic: 594.355 mV (at least 400) |
-| vco | ff_passives_wcs | vco_low_edge | met on the schematic: 5.72496 GHz (at most 6.27) |
-| vco | ff_passives_wcs | vco_high_edge | met on the schematic: 6.57288 GHz (at least 6.53) |
-| vco | ff_passives_wcs | band_overlap | met on the schematic: 234.997 % (at least 20) |
-| vco | ff_passives_wcs | out_swing | met on the schematic: 766.455 mV (at least 400) |
-| div | slow_cold | (figures, no row) | printed: fin_ghz=6.4, fb_ratio=32, fb_mhz=200, clk_mon_mhz=50, fb_period_mhz=200, clk_log_mhz=100, c2c_duty_pct=50.11, delay_ps=822.8, p_div1_mw=1.974, p_div2_mw=0.898, p_c2c_mw=0.246, p_tspc8_mw=0.068, p_tspc4_mw=0.007, p_tspc_ref_mw=0.005, i_cml1_ua=86.95, i_cml2_ua=43.42, i_c2c_ua=43.22, p_bias_pins_mw=0.198, p_chain_mw=3.397, p_bias_mw=0.552, fb_5p90_mhz=184.38, fb_6p95_mhz=217.19, min_input_mvpk=50 |
-| div | fast_hot_low | (figures, no row) | printed: fin_ghz=6.4, fb_ratio=32, fb_mhz=200, clk_mon_mhz=50, fb_period_mhz=200, clk_log_mhz=100, c2c_duty_pct=50.39, delay_ps=586.4, p_div1_mw=2.793, p_div2_mw=1.336, p_c2c_mw=0.312, p_tspc8_mw=0.073, p_tspc4_mw=0.008, p_tspc_ref_mw=0.006, i_cml1_ua=104.07, i_cml2_ua=52.01, i_c2c_ua=51.76, p_bias_pins_mw=0.237, p_chain_mw=4.764, p_bias_mw=0.66, fb_5p90_mhz=184.38, fb_6p95_mhz=217.19, min_input_mvpk=160 |
-| div | ss_passives_bcs | (figures, no row) | printed: fin_ghz=6.4, fb_ratio=32, fb_mhz=200, clk_mon_mhz=50, fb_period_mhz=200, clk_log_mhz=100, c2c_duty_pct=51.06, delay_ps=821.5, p_div1_mw=2.28, p_div2_mw=1.051, p_c2c_mw=0.282, p_tspc8_mw=0.069, p_tspc4_mw=0.007, p_tspc_ref_mw=0.006, i_cml1_ua=103.37, i_cml2_ua=51.65, i_c2c_ua=51.33, p_bias_pins_mw=0.235, p_chain_mw=3.93, p_bias_mw=0.655, fb_5p90_mhz=184.38, fb_6p95_mhz=217.19, min_input_mvpk=240 |
-| div | ff_passives_wcs | (figures, no row) | printed: fin_ghz=6.4, fb_ratio=32, fb_mhz=200, clk_mon_mhz=50, fb_period_mhz=200, clk_log_mhz=100, c2c_duty_pct=49.08, delay_ps=510.8, p_div1_mw=3.051, p_div2_mw=1.465, p_c2c_mw=0.339, p_tspc8_mw=0.088, p_tspc4_mw=0.009, p_tspc_ref_mw=0.007, i_cml1_ua=97.08, i_cml2_ua=48.51, i_c2c_ua=48.35, p_bias_pins_mw=0.244, p_chain_mw=5.203, p_bias_mw=0.682, fb_5p90_mhz=184.38, fb_6p95_mhz=217.19, min_input_mvpk=50 |
-| pump | slow_cold | ref_spur | met on the schematic: -58.45 dBc (at most -42) |
-| pump | slow_cold | static_phase_error | missed on the schematic: 53.97 ps (at most 50) (sample 8; 10 values from 5.17 to 53.97, 1 outside) |
-| pump | fast_hot_low | ref_spur | met on the schematic: -58.97 dBc (at most -42) |
-| pump | fast_hot_low | static_phase_error | met on the schematic: 29.13 ps (at most 50) (sample 10; 10 values from 2.37 to 29.13) |
-| pump | ss_passives_bcs | ref_spur | met on the schematic: -57.47 dBc (at most -42) |
-| pump | ss_passives_bcs | static_phase_error | met on the schematic: 44.69 ps (at most 50) (sample 8; 10 values from 3.24 to 44.69) |
-| pump | ff_passives_wcs | ref_spur | met on the schematic: -59.68 dBc (at most -42) |
-| pump | ff_passives_wcs | static_phase_error | met on the schematic: 32.22 ps (at most 50) (sample 10; 10 values from 0.18 to 32.22) |
+| bias | ss_passives_bcs | bias_settle | met on the schematic: 0.000442248 % (at most 2) (temp=-40; 2 values from 0.00027245 to 0.00044225) |
+| bias | ss_passives_bcs | bias_leg_off | met on the schematic: 0.0601114 us (at most 0.5) (temp=125; 2 values from 0.039294 to 0.060111) |
+| bias | ff_passives_wcs | bias_offset | met on the schematic: 0.398416 mV (at most 5) (temp=-40; 2 values from 0.064266 to 0.39842) |
+| bias | ff_passives_wcs | bias_settle | met on the schematic: 9.47134e-05 % (at most 2) (temp=125; 2 values from 8.7417e-05 to 9.4713e-05) |
+| bias | ff_passives_wcs | bias_leg_off | met on the schematic: 0.0447554 us (at most 0.5) (temp=125; 2 values from 0.027618 to 0.044755) |
+| vco | slow_cold | vco_low_edge | met on the schematic: 5.97278 GHz (at most 6.27) |
+| vco | slow_cold | vco_high_edge | met on the schematic: 6.8737 GHz (at least 6.53) |
+| vco | slow_cold | band_overlap | met on the schematic: 186.073 % (at least 20) |
+| vco | slow_cold | out_swing | met on the schematic: 612.332 mV (at least 400) |
+| vco | fast_hot_low | vco_low_edge | met on the schematic: 6.05448 GHz (at most 6.27) |
+| vco | fast_hot_low | vco_high_edge | met on the schematic: 6.79274 GHz (at least 6.53) |
+| vco | fast_hot_low | band_overlap | met on the schematic: 272.666 % (at least 20) |
+| vco | fast_hot_low | out_swing | met on the schematic: 631.008 mV (at least 400) |
+| vco | ss_passives_bcs | vco_low_edge | met on the schematic: 6.21854 GHz (at most 6.27) |
+| vco | ss_passives_bcs | vco_high_edge | met on the schematic: 7.01751 GHz (at least 6.53) |
+| vco | ss_passives_bcs | band_overlap | met on the schematic: 276.705 % (at least 20) |
+| vco | ss_passives_bcs | out_swing | met on the schematic: 594.326 mV (at least 400) |
+| vco | ff_passives_wcs | vco_low_edge | met on the schematic: 5.72497 GHz (at most 6.27) |
+| vco | ff_passives_wcs | vco_high_edge | met on the schematic: 6.57279 GHz (at least 6.53) |
+| vco | ff_passives_wcs | band_overlap | met on the schematic: 234.874 % (at least 20) |
+| vco | ff_passives_wcs | out_swing | met on the schematic: 766.472 mV (at least 400) |
+| div | slow_cold | (figures, no row) | printed: fin_ghz=6.4, fb_ratio=32, fb_mhz=200, clk_mon_mhz=50, fb_period_mhz=200, clk_log_mhz=100, c2c_duty_pct=50.11, delay_ps=822.8, p_div1_mw=1.974, p_div2_mw=0.898, p_c2c_mw=0.246, p_tspc8_mw=0.068, p_tspc4_mw=0.007, p_tspc_ref_mw=0.005, i_cml1_ua=86.95, i_cml2_ua=43.42, i_c2c_ua=43.22, p_bias_pins_mw=0.198, p_chain_mw=3.397, p_bias_mw=0.699, fb_5p90_mhz=184.38, fb_6p95_mhz=217.19, min_input_mvpk=50 |
+| div | fast_hot_low | (figures, no row) | printed: fin_ghz=6.4, fb_ratio=32, fb_mhz=200, clk_mon_mhz=50, fb_period_mhz=200, clk_log_mhz=100, c2c_duty_pct=50.39, delay_ps=586.4, p_div1_mw=2.793, p_div2_mw=1.336, p_c2c_mw=0.312, p_tspc8_mw=0.073, p_tspc4_mw=0.008, p_tspc_ref_mw=0.006, i_cml1_ua=104.07, i_cml2_ua=52.01, i_c2c_ua=51.76, p_bias_pins_mw=0.237, p_chain_mw=4.764, p_bias_mw=0.835, fb_5p90_mhz=184.38, fb_6p95_mhz=217.19, min_input_mvpk=160 |
+| div | ss_passives_bcs | (figures, no row) | printed: fin_ghz=6.4, fb_ratio=32, fb_mhz=200, clk_mon_mhz=50, fb_period_mhz=200, clk_log_mhz=100, c2c_duty_pct=51.06, delay_ps=821.5, p_div1_mw=2.28, p_div2_mw=1.051, p_c2c_mw=0.282, p_tspc8_mw=0.069, p_tspc4_mw=0.007, p_tspc_ref_mw=0.006, i_cml1_ua=103.37, i_cml2_ua=51.65, i_c2c_ua=51.33, p_bias_pins_mw=0.235, p_chain_mw=3.93, p_bias_mw=0.829, fb_5p90_mhz=184.38, fb_6p95_mhz=217.19, min_input_mvpk=240 |
+| div | ff_passives_wcs | (figures, no row) | printed: fin_ghz=6.4, fb_ratio=32, fb_mhz=200, clk_mon_mhz=50, fb_period_mhz=200, clk_log_mhz=100, c2c_duty_pct=49.08, delay_ps=510.8, p_div1_mw=3.051, p_div2_mw=1.465, p_c2c_mw=0.339, p_tspc8_mw=0.088, p_tspc4_mw=0.009, p_tspc_ref_mw=0.007, i_cml1_ua=97.08, i_cml2_ua=48.51, i_c2c_ua=48.35, p_bias_pins_mw=0.244, p_chain_mw=5.203, p_bias_mw=0.862, fb_5p90_mhz=184.38, fb_6p95_mhz=217.19, min_input_mvpk=50 |
+| pump | slow_cold | ref_spur | met on the schematic: -65.25 dBc (at most -42) |
+| pump | slow_cold | static_phase_error | met on the schematic: 46.62 ps (at most 50) (sample 8; 10 values from 2.91 to 46.62) |
+| pump | fast_hot_low | ref_spur | met on the schematic: -62.4 dBc (at most -42) |
+| pump | fast_hot_low | static_phase_error | met on the schematic: 22.13 ps (at most 50) (sample 10; 10 values from 0.54 to 22.13) |
+| pump | ss_passives_bcs | ref_spur | met on the schematic: -63.37 dBc (at most -42) |
+| pump | ss_passives_bcs | static_phase_error | met on the schematic: 39.86 ps (at most 50) (sample 8; 10 values from 1.66 to 39.86) |
+| pump | ff_passives_wcs | ref_spur | met on the schematic: -66.89 dBc (at most -42) |
+| pump | ff_passives_wcs | static_phase_error | met on the schematic: 21.78 ps (at most 50) (sample 10; 10 values from 0.78 to 21.78) |
 
-Cases not met or not run: 1.
+Cases not met or not run: 0.
 
 ## Notes on the results
 
-Every case above was run on the circuits with the detector's offset trim in the PFD, the filter
-of 8.9 kΩ and 24.9 pF, the widened CML tails and the re-centred tank, with the merged extraction of
-the drawn core and bank.
+Every case above was run on the circuits with the filter of 4.0 kΩ, 50 pF and a drawn C2 of
+1.0 pF, the five-unit pump, the PFD's 0.6 kΩ offset trim, the widened hold gate, the widened CML
+tails and the re-centred tank, with the merged extraction of the drawn core and bank.
 
 The divider chain stopped dividing at `ss_passives_bcs` before its tails were widened and its clock
 bias raised (`doc/notes/div-passive-corner.md`). It now divides at all four corners.
 
-The static phase error under mismatch misses its stretch limit at `slow_cold` in one sample of ten
-(54.0 ps against 50 ps, 53.4 ps on the schematic core). The nominal part there is 12.8 ps in
-magnitude, and the ten samples spread from 5.2 to 54.0 ps in magnitude. Before the trim the
-same corner gave 12.5 to 33.1 ps in magnitude, so the spread across samples has grown with the
-trim. That growth was not traced. The pump bench extrapolates the zero-charge lag from two placements
-with fb ahead of ref, and a sample whose zero lies well behind ref is read furthest from its
-placements. The case is listed in `signoff/pending`.
+The static phase error under mismatch is met at all four corners. Its worst case is `slow_cold`,
+46.6 ps in one sample of ten against the stretch limit of 50 ps. With the three-unit pump and the
+2.3 kΩ trim the same corner gave 54.0 ps. The pump bench extrapolates the zero-charge lag from two
+placements with fb ahead of ref, and a sample whose zero lies well behind ref is read furthest from
+its placements.
 
 The tuning range is covered at all four corners. Its tightest cases are the highest frequency at
 `ff_passives_wcs` (6.573 GHz, 0.7 % above 6.53 GHz), fast MOS with the MIM at its high end, and

@@ -158,7 +158,7 @@ override and a reset test.
 | figure | result | limit |
 |---|---|---|
 | failed cases | 0 of 18 | 0 |
-| monitor error, share of the reference | 0.043 % | 0.1 % |
+| monitor error, share of the reference | 0.047 % | 0.1 % |
 | whole monitor windows to flag a 0.5 % error | 1 | 1 |
 | stuck band bit flagged after en | 27.6 µs | 30 µs |
 | unknown outputs after reset | 0 | 0 |

@@ -12,8 +12,9 @@ faults in turn on the typ plant of the logic bench, outside the configuration, m
 The search cannot see the bank, only the frequency. A bit stuck at 1 that the search clears
 leaves the following trials slow, so they clear too and the bank ends on the stuck code. A bit
 stuck at 0 that the search sets leaves the following trials fast, so they are kept. Either way
-the bank ends one to four steps from the right band. The plant's pump reaches 0.05 to 1.15 V,
-which is ±5.3 % of frequency at 616 MHz/V, so the loop still locks from up to three steps away.
+the bank ends one to four steps from the right band. The plant's pump follows its DC curve and
+gives current up to the rails, which is about ±5 % of frequency at 570 MHz/V, so the loop still
+locks from up to three steps away.
 The VCO's gain falls outside the 0.3 to 0.9 V window, so the real reach is smaller than the
 model's, but it still spans one band step and more.
 
@@ -21,8 +22,9 @@ model's, but it still spans one band step and more.
 
 None in the logic. No count the search takes tells a stuck bit apart from a healthy bank, so the
 fault is flagged through cal_fail only when the band it leaves cannot reach 6.4 GHz. The logic
-bench shows that case for bit 2 at both values, with the VCO 4.5 % slow (band 0 needed, the bank
-stays at 4 or above) and 6.5 % fast (band 7 needed, the bank stays at 3 or below). cal_fail came
+bench shows that case for bit 2 at both values, with the bands scaled so that the nearest band the
+bank can reach counts 62 or 66 of 64 where the pump's current runs out (0.926 and 1.085 on the
+typical plant, band 0 or band 7 needed). cal_fail came
 27.6 µs after en in both. A fault that still locks leaves vtune far from mid-tune. With bit 1
 stuck at 0, vtune sits at 0.29 V, outside the 0.3 V window edge, so the temperature drift that
 the vco_drift bench allows for is no longer covered.

@@ -47,3 +47,12 @@ same vtune. That gap was not traced. The detector gain read by the pump bench, w
 ahead of ref, falls by 9 to 17 %. Both of its placements now fall on the side where the DN pulse is the
 longer one, which is the likely reason, but that was not checked further. The model bench
 measures its own gain at the lock point.
+
+## Trim for the five-unit pump
+
+The pump grew from three to five units when C2 was drawn (`loop-c2-drawn.md`), and its steering
+and enable switches were widened by a quarter. The heavier switch gates moved the lag with no net
+charge to +15.7, +23.9 and +6.3 ps at typ, slow and fast with the 2.3 kΩ trim (model bench's
+detector deck, mid-window, extracted core). A 1.2 kΩ trim gave +5.6, +12.0 and −1.4 ps, and a
+0.6 kΩ trim +1.2, +6.5 and −5.2 ps. The trim is now 0.6 kΩ, which leaves the offsets nearest zero
+over the three corners.
