@@ -55,7 +55,7 @@ and cold-start time come from the phase-domain model on the blocks' measured fig
 | Lock error at every corner | ≤ 50 ps | 20.2 ps (typ) | `loop` | extracted core | met |
 | VCO cycles over ten reference cycles, less 320 | 0 | 0 (every corner) | `loop` | extracted core | met |
 | First correction in the right direction | 1 | 1 (every corner) | `loop` | extracted core | met |
-| Model against transistors over the settling run | ≤ 20 % | 11.8 % (slow) | `loop` | extracted core | met |
+| Model against transistors over the settling run | ≤ 20 % | 11.85 % (slow) | `loop` | extracted core | met |
 | Power of the locked loop | ≤ 36 mW at typ | 15.0 mW (typ) | `loop` | extracted core | met |
 | Lost reference flagged | ≤ 160 ns |  | `lostref` |  | not built |
 | Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 18, 0 | `logic` | RTL | met |

@@ -98,9 +98,9 @@ sequences.
 
 | loop bench | first error | model_error_pct | largest gap |
 |---|---|---|---|
-| typ | 510 ps | 7.3 % | 37.0 ps |
-| slow | 515 ps | 11.8 % | 61.0 ps |
-| fast | 195 ps | 10.6 % | 20.7 ps |
+| typ | 510 ps | 7.24 % | 37.0 ps |
+| slow | 515 ps | 11.85 % | 61.0 ps |
+| fast | 195 ps | 10.62 % | 20.7 ps |
 
 These are `signoff sim signoff/kahti.toml loop` runs at each corner on the extracted core. At fast
 the settling run's fb fell 316 ps from where the preview run had put it, so the step there was
