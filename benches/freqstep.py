@@ -183,19 +183,12 @@ def pulse_charges(bench, vout, name):
     start = 2e-9
     shifts = [lag for lag in PULSE_LAGS for _ in range(PULSE_PERIODS)]
 
-    def rising(shift_of):
-        points = [(0.0, vdd)]
-        for index in range(len(shifts)):
-            edge = start + index * T_REF + shift_of(index)
-            points += [(edge, vdd), (edge + 50e-12, 0.0), (edge + T_REF / 2, 0.0), (edge + T_REF / 2 + 50e-12, vdd)]
-        return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
-
     body = [
         f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
         "xbias en i_cp i_vco i_cml1 i_cml2 i_c2c i_buf v_mid vdd 0 bias",
         *bench.bias_loads(("i_vco", "i_cml1", "i_cml2", "i_c2c", "i_buf")),
-        f"vref ref_src 0 {rising(lambda index: 0.0)}", "rref ref_src ref_in 50", "xref ref_pfd ref_in vdd 0 sg13g2_inv_2",
-        f"vfb fb_src 0 {rising(lambda index: shifts[index])}", "rfb fb_src fb_in 50", "xfb fb fb_in vdd 0 sg13g2_inv_2",
+        f"vref ref_src 0 {pll.edge_train(vdd, start, [0.0] * len(shifts))}", "rref ref_src ref_in 50", "xref ref_pfd ref_in vdd 0 sg13g2_inv_2",
+        f"vfb fb_src 0 {pll.edge_train(vdd, start, shifts)}", "rfb fb_src fb_in 50", "xfb fb fb_in vdd 0 sg13g2_inv_2",
         "xpfd ref_pfd fb up upb dn dnb vdd 0 pfd",
         f"vcp_en cp_en 0 {vdd}",
         "xcp up upb dn dnb out i_cp cp_en vdd 0 cp",

@@ -101,6 +101,15 @@ def staircase(levels, bounds, edge=50e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
+def edge_train(vdd, start, shifts):
+    """PWL source falling at start + k T_ref + shifts[k] with 50 ps edges, high again half a period later."""
+    points = [(0.0, vdd)]
+    for index, shift in enumerate(shifts):
+        edge = start + index * T_REF + shift
+        points += [(edge, vdd), (edge + 50e-12, 0.0), (edge + T_REF / 2, 0.0), (edge + T_REF / 2 + 50e-12, vdd)]
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
+
+
 def instance(text, cell, name):
     """Node and parameter words of instance `name` inside .subckt `cell` of a netlist text."""
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends", text)
@@ -255,19 +264,12 @@ class Bench:
         shifts = [lag for lag in DETECTOR_LAGS for _ in range(DETECTOR_PERIODS)]
         stop = start + len(shifts) * T_REF
 
-        def falling(shift_of):
-            points = [(0.0, vdd)]
-            for index in range(len(shifts)):
-                edge = start + index * T_REF + shift_of(index)
-                points += [(edge, vdd), (edge + 50e-12, 0.0), (edge + T_REF / 2, 0.0), (edge + T_REF / 2 + 50e-12, vdd)]
-            return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
-
         body = [
             f"vdd vdd 0 {vdd}", f"ven en 0 {vdd}",
             "xbias en i_cp i_vco i_cml1 i_cml2 i_c2c i_buf v_mid vdd 0 bias",
             *self.bias_loads(("i_vco", "i_cml1", "i_cml2", "i_c2c", "i_buf")),
-            f"vref ref_src 0 {falling(lambda index: 0.0)}", "rref ref_src ref_in 50", "xref ref_pfd ref_in vdd 0 sg13g2_inv_2",
-            f"vfb fb_src 0 {falling(lambda index: shifts[index])}", "rfb fb_src fb_in 50", "xfb fb fb_in vdd 0 sg13g2_inv_2",
+            f"vref ref_src 0 {edge_train(vdd, start, [0.0] * len(shifts))}", "rref ref_src ref_in 50", "xref ref_pfd ref_in vdd 0 sg13g2_inv_2",
+            f"vfb fb_src 0 {edge_train(vdd, start, shifts)}", "rfb fb_src fb_in 50", "xfb fb fb_in vdd 0 sg13g2_inv_2",
             "xpfd ref_pfd fb up upb dn dnb vdd 0 pfd",
             f"vcp_en cp_en 0 {vdd}", "vhold hold 0 0",
             "xcp up upb dn dnb cp_out i_cp cp_en vdd 0 cp",
@@ -547,10 +549,10 @@ class Bench:
 class Loop:
     """Model parameters against vtune, from the element, pump and oscillator measurements."""
 
-    def __init__(self, elements, pump, levels, fast_share, tau, detector=None, latency=0.0):
+    def __init__(self, elements, pump, levels, fast_share, tau, detector=None):
         self.elements = elements
         self.detector = detector
-        self.latency = latency
+        self.latency = 0.0
         self.charges = None
         self.pump_voltage, self.pump_up, self.pump_dn = pump
         vtune, frequency, charge = levels
@@ -759,7 +761,7 @@ def run_model(bench):
     return failures
 
 
-def choose_preset(loop, lock_vtune, offset, cycles):
+def choose_preset(loop, lock_vtune, cycles):
     """vtune start below lock that leaves the least movement over the last cycles of the run."""
     model = LoopModel(loop.params(lock_vtune))
     charge, current = loop.charge_curve()
@@ -801,7 +803,7 @@ def run_loop(bench):
 
     # start below lock by what the model says cancels the lag's charge
     cycles = int(SETTLE / T_REF) - 1
-    vtune, tail = choose_preset(loop, lock, offset, cycles)
+    vtune, tail = choose_preset(loop, lock, cycles)
     slow = means[-1]
     log(f"preset {vtune:.4f} V, {1e3 * (lock - vtune):.0f} mV below lock (model tail {tail * 1e12:.2f} ps)")
 

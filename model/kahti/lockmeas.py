@@ -283,7 +283,6 @@ def zero_charge_lag(lags, charges):
     return float(-intercept / slope), float(slope)
 
 
-
 def lock_point_gain(lags, charges, span):
     """Zero-charge lag and the detector's slope there, from the placements within `span` of it.
 
@@ -305,6 +304,7 @@ def lock_point_gain(lags, charges, span):
     if not (np.any(lags[near] < first) and np.any(lags[near] > first)):
         raise WaveformError(f"no placements on both sides of the zero at {first * 1e12:+.1f} ps within {span * 1e12:.0f} ps")
     return zero_charge_lag(lags[near], charges[near])
+
 
 def charge_latency(charges, moments):
     """Time after the ref edge at which a change of lag reaches the filter as charge (s).
