@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/model
 # one BLAS thread a process, because the benches already run one process a core
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all deps loop tuning noise plots logic model noise-corners crossings freqstep test unit signoff behavioural layout extracted layout-check layout-plot clean
+.PHONY: all deps loop tuning noise plots logic model noise-corners pn-checks crossings freqstep test unit signoff behavioural layout extracted layout-check layout-plot clean
 
 all: loop
 
@@ -78,6 +78,11 @@ noise-corners: $(DEPS)
 	  KAHTI_NOISE_CORNERS=all $(SIGNOFF) sim signoff/kahti.toml pn --corner $$corner || exit 1; \
 	  KAHTI_NOISE_CORNERS=all $(SIGNOFF) sim signoff/kahti.toml model --corner $$corner || exit 1; \
 	done
+
+# the pn bench with its checks of c0 (a steady current after the kicks, and kicks into outp and
+# outn in opposition) at the corners where a pn row is judged, outside CI
+pn-checks: $(DEPS)
+	for corner in typ slow; do KAHTI_PN_CHECKS=1 $(SIGNOFF) sim signoff/kahti.toml pn --corner $$corner || exit 1; done
 
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
 crossings: $(DEPS) extracted

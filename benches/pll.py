@@ -37,9 +37,13 @@ LOOP_SPLIT = 0.05
 # detector and pump near lock
 DETECTOR_LAGS = (-100e-12, -40e-12, -20e-12, 0.0, 20e-12, 40e-12, 60e-12, 120e-12)
 DETECTOR_SPAN = 30e-12
+# four periods a placement, the first left out: with three the gain read 3 % lower at typ
 DETECTOR_PERIODS = 4
 DETECTOR_SKIP = 1
-DETECTOR_STEP = 2e-12
+# The detector deck's largest step. Against 2 ps it moved the charge a period by at most 0.04 fC,
+# the gain by 0.1 % and the latency by 1 ps at all three corners (decks at the loop bench's lock
+# points), and took 81 s of CPU against 214 s at typ; 10 ps moved the gain by 0.3 % and 25 ps by 4 %.
+DETECTOR_STEP = 5e-12
 
 # transistor loop
 PRESET_ERROR = 0.5e-9
@@ -50,6 +54,11 @@ PRESET_ERROR = 0.5e-9
 LEAD_IN = 80e-9
 PREVIEW = LEAD_IN + 8e-9
 PREVIEW_SPAN = 16e-9
+# The settling run measures fb's period from the last fb edges before FB_FIRST and LEAD_IN, stops
+# while the reference is low, and restarts the reference PRESET_ERROR ahead of an fb edge with the
+# pump enabled 1.5 ns after that edge (`Bench.aligned_settle`).
+FB_FIRST = LEAD_IN - 10e-9
+REF_LOW = 2.6e-9
 MODEL_PREVIEW = 20e-9
 SETTLE = 0.3e-6
 LAST_CYCLES = 20
@@ -57,6 +66,11 @@ LAST_CYCLES = 20
 # corners at which the model bench estimates jitter (the jitter row's)
 JITTER_CORNERS = ("typ",)
 TSPC_FLOPS = ("xfb1", "xfb2", "xfb3", "xmon1", "xmon2", "xlog")
+
+# what a preview of the whole deck reads: the VCO, each divider stage, the logic clocks and the PFD
+PREVIEW_VECTORS = ["v(xdut.vco_p,xdut.vco_n)", "v(xdut.div1_p,xdut.div1_n)", "v(xdut.div2_p,xdut.div2_n)",
+                   "v(xdut.clk1g6)", "v(xdut.fb_d1)", "v(xdut.fb_d2)", "v(xdut.fb)", "v(xdut.fbb)",
+                   "v(xdut.ref_pfd)", "v(clk_log)", "v(clk_mon)", "v(xdut.up)", "v(xdut.dn)"]
 
 # filter elements: figure name, cell and instance
 ELEMENTS = {
@@ -435,11 +449,16 @@ class Bench:
         return v_settled, f_settled, q_settled, share, tau, means
 
     # whole loop
-    def stimulus(self, band, vtune, slow, cp_en_at=None, ref_delay=0.0):
-        """Supplies, logic levels, reference and loads around the pll top."""
+    def stimulus(self, band, vtune, slow, cp_en_at=None, ref_delay=0.0, aligned=False):
+        """Supplies, logic levels, reference and loads around the pll top.
+
+        With `aligned`, cp_en is a pulse that stays low until the control block sets its delay.
+        """
         vdd = self.vdd
         bits = [(band >> bit) & 1 for bit in range(3)]
         cp_en = "0" if cp_en_at is None else f"pwl(0 0 {cp_en_at:.6e} 0 {cp_en_at + 50e-12:.6e} {vdd})"
+        if aligned:
+            cp_en = f"pulse(0 {vdd} 1 50p 50p 1 2)"
         half = T_REF / 2 - 50e-12
         lines = [
             f"vdd vdd 0 {vdd}",
@@ -481,17 +500,19 @@ class Bench:
 
         Everything is measured over the last `span` of the run (the second half when None).
         """
-        vectors = ["v(xdut.vco_p,xdut.vco_n)", "v(xdut.div1_p,xdut.div1_n)", "v(xdut.div2_p,xdut.div2_n)",
-                   "v(xdut.clk1g6)", "v(xdut.fb_d1)", "v(xdut.fb_d2)", "v(xdut.fb)", "v(xdut.fbb)",
-                   "v(xdut.ref_pfd)", "v(clk_log)", "v(clk_mon)", "v(xdut.up)", "v(xdut.dn)"]
-        waves = self.transient(name, self.stimulus(band, vtune, slow), length, vectors)
-        start = length - (length / 2 if span is None else span)
+        waves = self.transient(name, self.stimulus(band, vtune, slow), length, PREVIEW_VECTORS)
+        return self.preview_figures(name, waves, length, length / 2 if span is None else span)
+
+    def preview_figures(self, name, waves, end, span):
+        """VCO frequency, edges and the divider's delays over the `span` before `end`, pump off."""
+        vectors = PREVIEW_VECTORS
+        start = end - span
         half = 0.5 * self.vdd
-        clocks = 0.2 * length
+        clocks = 0.2 * end
 
         def edges(vector, level, edge="rise"):
             found = crossings(*waves[vector], level, edge)
-            return found[found > start]
+            return found[(found > start) & (found <= end)]
 
         vco = edges(vectors[0], 0.0)
         if vco.size < 20:
@@ -509,10 +530,14 @@ class Bench:
         # logic clock delays and the PFD's reset pulse
         def clock_edges(vector):
             found = crossings(*waves[vector], half, "both")
-            return found[found > clocks]
+            return found[(found > clocks) & (found <= end)]
 
-        log_delay = lockmeas.stage_delay(crossings(*waves["v(xdut.ref_pfd)"], half, "rise"), clock_edges("v(clk_log)"))
-        mon_delay = lockmeas.stage_delay(crossings(*waves["v(xdut.fb)"], half, "fall"), clock_edges("v(clk_mon)"))
+        def before_end(vector, edge):
+            found = crossings(*waves[vector], half, edge)
+            return found[found <= end]
+
+        log_delay = lockmeas.stage_delay(before_end("v(xdut.ref_pfd)", "rise"), clock_edges("v(clk_log)"))
+        mon_delay = lockmeas.stage_delay(before_end("v(xdut.fb)", "fall"), clock_edges("v(clk_mon)"))
         widths = []
         for vector in ("v(xdut.up)", "v(xdut.dn)"):
             rises, falls = edges(vector, half, "rise"), edges(vector, half, "fall")
@@ -522,6 +547,64 @@ class Bench:
         reset = float(min(widths))
         return {"frequency": frequency, "fb": edges("v(xdut.fb)", half), "ref": edges("v(xdut.ref_pfd)", half),
                 "div_delay": delay, "log_delay": log_delay, "mon_delay": mon_delay, "reset": reset}
+
+    def aligned_settle(self, band, vtune, slow, vectors):
+        """The whole deck from its start: the pump off until the reference is placed, then settling.
+
+        The run stops at FB_FIRST and at LEAD_IN to read the last fb edge before each, and so fb's
+        period, and the phase of the PFD's reference edge against the source's delay (the
+        reference is inverted on its way in). It stops again at the first moment after LEAD_IN at
+        which the source has been low for 50 ps, and there moves the source's delay so that the
+        PFD's next reference edge comes PRESET_ERROR before a later fb edge; the pump is enabled
+        1.5 ns after that fb edge and the run goes on for SETTLE. The source is low on both sides
+        of the move, so the reference has one long phase and no step. Returns the waves and the
+        moments placed.
+        """
+        vdd, half = self.vdd, T_REF / 2 - 50e-12
+        longest = LEAD_IN + 4 * T_REF + SETTLE
+        data = self.folder / "settle.txt"
+        control = [
+            f"stop when time > {FB_FIRST:.6e}",
+            f"tran {STEP:.4e} {longest:.6e} 0 {STEP:.4e}",
+            f"meas tran fb_a when v(xdut.fb)={0.5 * vdd:.4f} rise=last",
+            "delete all",
+            f"stop when time > {LEAD_IN:.6e}",
+            "resume",
+            f"meas tran fb_b when v(xdut.fb)={0.5 * vdd:.4f} rise=last",
+            f"meas tran ref_b when v(xdut.ref_pfd)={0.5 * vdd:.4f} rise=last",
+            "let t_now = time[length(time) - 1]",
+            f"let t_fb = (fb_b - fb_a) / floor((fb_b - fb_a) / {T_REF:.6e} + 0.5)",
+            f"let ref_phase = ref_b - floor(ref_b / {T_REF:.6e}) * {T_REF:.6e}",
+            f"let t_move = (floor((t_now - {REF_LOW:.4e}) / {T_REF:.6e}) + 1) * {T_REF:.6e} + {REF_LOW:.4e}",
+            f"let fb_next = fb_b + (floor((t_move + {PRESET_ERROR:.4e} + ref_phase + 0.1e-9 - fb_b) / t_fb) + 1) * t_fb",
+            f"let ref_delay = fb_next - {PRESET_ERROR:.4e} - ref_phase",
+            "let cp_en_at = fb_next + 1.5e-9",
+            f"let t_end = cp_en_at + {SETTLE:.6e}",
+            "echo placed fb_period $&t_fb",
+            "echo placed ref_phase $&ref_phase",
+            "echo placed move $&t_move",
+            "echo placed fb_next $&fb_next",
+            "echo placed ref_delay $&ref_delay",
+            "echo placed cp_en_at $&cp_en_at",
+            "delete all",
+            "stop when time > $&t_move",
+            "resume",
+            f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay 50p 50p {half:.6e} {T_REF:.6e} ]",
+            f"alter @vcp_en[pulse] = [ 0 {vdd} $&cp_en_at 50p 50p 1 2 ]",
+            "delete all",
+            "stop when time > $&t_end",
+            "resume",
+            f"wrdata {data} " + " ".join(vectors),
+        ]
+        body = self.stimulus(band, vtune, slow, aligned=True)
+        text = self.ngspice("settle", [*body, ".option method=trap"], control)
+        placed = self.values(text, "placed")
+        waves = read_wrdata(data, list(vectors))
+        points = next(iter(waves.values()))[0].size
+        self.steps["settle"] = (points, self.steps["settle"])
+        log(f"settle: {self.steps['settle'][1]:.0f} s for {points} points, "
+            f"{1e3 * self.steps['settle'][1] / points:.2f} ms a step")
+        return waves, placed
 
     def hold_tau(self):
         """Time constant of C1's voltage towards v_mid with hold asserted, from the window's low end."""
@@ -711,8 +794,9 @@ def run_model(bench):
     figure("hold_tau_ns", hold_tau * 1e9)
 
     # jitter from the noise sources at this corner (estimated)
-    # The jitter row is judged at typ alone, and the noise part costs about 25 CPU-minutes, so the
-    # other corners run it only when KAHTI_NOISE_CORNERS=all (make noise-corners).
+    # The jitter row is judged at typ alone, and the noise part costs about 10 CPU-minutes, so the
+    # other corners run it only when KAHTI_NOISE_CORNERS=all (make noise-corners). The locked row
+    # reads model.jitter_ps, so the estimate is this bench's and not a bench of its own.
     model = LoopModel(nominal)
     if bench.corner not in JITTER_CORNERS and os.environ.get("KAHTI_NOISE_CORNERS") != "all":
         log(f"jitter: not estimated at {bench.corner}; the jitter row is judged at "
@@ -762,16 +846,23 @@ def run_model(bench):
 
 
 def choose_preset(loop, lock_vtune, cycles):
-    """vtune start below lock that leaves the least movement over the last cycles of the run."""
+    """vtune start below lock whose last cycles in the model stay closest to lock.
+
+    For each start the model gives the largest error over the last LAST_CYCLES and the movement
+    over them, and the start with the smaller of the two larger ones is kept. The movement alone
+    kept starts whose run ended on a slow undershoot (-48 ps at fast in the model and -49 ps on
+    transistors after a 0.5 ns step), so both count. Returns (vtune, largest error, movement).
+    """
     model = LoopModel(loop.params(lock_vtune))
     charge, current = loop.charge_curve()
     best = None
     for below in np.arange(0.0, 0.1201, 0.005):
         lags, _ = model.settle(cycles, PRESET_ERROR, -model.params.kvco * below, charge=charge, current=current)
-        tail = float(np.max(np.abs(lags[-LAST_CYCLES:] - lags[-1])))
-        if best is None or tail < best[1]:
-            best = (below, tail)
-    return lock_vtune - best[0], best[1]
+        last = lags[-LAST_CYCLES:]
+        error, tail = float(np.max(np.abs(last))), float(np.max(np.abs(last - lags[-1])))
+        if best is None or max(error, tail) < max(best[1], best[2]):
+            best = (below, error, tail)
+    return lock_vtune - best[0], best[1], best[2]
 
 
 def run_loop(bench):
@@ -797,40 +888,42 @@ def run_loop(bench):
     offset, gain, pump_latency, loop.charges = bench.detector(lock)
     loop.detector = (offset, gain, lock)
 
-    # The divider's delay is measured by the preset run, which needs the preset, so the preset
+    # The divider's delay is measured by the settling run, which needs the preset, so the preset
     # is chosen with the detector's latency alone.
     loop.latency = pump_latency
 
     # start below lock by what the model says cancels the lag's charge
     cycles = int(SETTLE / T_REF) - 1
-    vtune, tail = choose_preset(loop, lock, cycles)
+    vtune, model_error, tail = choose_preset(loop, lock, cycles)
     slow = means[-1]
-    log(f"preset {vtune:.4f} V, {1e3 * (lock - vtune):.0f} mV below lock (model tail {tail * 1e12:.2f} ps)")
+    log(f"preset {vtune:.4f} V, {1e3 * (lock - vtune):.0f} mV below lock (model: largest error "
+        f"{model_error * 1e12:.2f} ps and movement {tail * 1e12:.2f} ps over the last {LAST_CYCLES} cycles)")
 
-    # place the reference 0.5 ns ahead of fb
-    preset = bench.preview("preset", band, vtune, slow, PREVIEW, PREVIEW_SPAN)
-    points, cpu = bench.steps["preset"]
-    log(f"preset run: VCO {preset['frequency'] / 1e9:.5f} GHz, divider delay {preset['div_delay'] * 1e12:.0f} ps, "
+    # one run: the pump off for the lead-in, the reference placed 0.5 ns ahead of fb, then settling
+    log(f"settling run: {LEAD_IN * 1e9:.0f} ns of lead-in with the pump off, then {SETTLE * 1e6:.2f} us "
+        f"after the pump is enabled")
+    vectors = list(dict.fromkeys([*PREVIEW_VECTORS, "v(xdut.vtune)", "i(vdd)"]))
+    waves, placed = bench.aligned_settle(band, vtune, slow, vectors)
+    points, cpu = bench.steps["settle"]
+    cp_en_at = placed["cp_en_at"]
+    stop = cp_en_at + SETTLE
+    log(f"reference moved at {placed['move'] * 1e9:.3f} ns to a delay of {placed['ref_delay'] * 1e9:.3f} ns, "
+        f"so that the PFD's edge ({placed['ref_phase'] * 1e12:.0f} ps after the source's delay) comes "
+        f"{PRESET_ERROR * 1e9:.1f} ns ahead of fb at {placed['fb_next'] * 1e9:.3f} ns (fb period "
+        f"{placed['fb_period'] * 1e12:.1f} ps); pump enabled at {cp_en_at * 1e9:.3f} ns")
+
+    # the lead-in with the pump off, as a preview: frequency, divider delay and reset pulse
+    preset = bench.preview_figures("settle", waves, LEAD_IN, PREVIEW_SPAN)
+    log(f"lead-in: VCO {preset['frequency'] / 1e9:.5f} GHz, divider delay {preset['div_delay'] * 1e12:.0f} ps, "
         f"reset pulse {preset['reset'] * 1e12:.0f} ps")
-    log(f"cost of the {PREVIEW * 1e9:.0f} ns deck: {cpu:.1f} s for {points} points, {1e3 * cpu / points:.2f} ms a step")
-    align = preset["fb"][0]
-    shift = (align - PRESET_ERROR - preset["ref"][0]) % T_REF
-    cp_en_at = align + 1.5e-9
 
-    # The settling run is the preview's deck up to the pump's enable, so its fb edges fall where the
-    # preview's did and the lag is the one placed. The preset is therefore not moved by the whole
-    # deck's own frequency error, which is logged and which the model takes from the run.
+    # The lead-in locks where its own frequency says, which the model takes, and the model takes
+    # the frequency error that the run has when the pump is enabled.
     deck_lock = vtune + (F_OUT - preset["frequency"]) / kvco
-    log(f"whole deck after {PREVIEW * 1e9:.0f} ns locks near {deck_lock:.4f} V, "
+    log(f"whole deck after {LEAD_IN * 1e9:.0f} ns locks near {deck_lock:.4f} V, "
         f"{1e3 * (deck_lock - lock):+.1f} mV from the oscillator bench's {lock:.4f} V")
     lock = deck_lock
 
-    # settle from the preset error
-    log(f"settling run: {SETTLE * 1e6:.2f} us after the pump is enabled at {cp_en_at * 1e9:.2f} ns, "
-        f"about {SETTLE / STEP * cpu / points / 60:.0f} CPU-minutes")
-    vectors = ["v(xdut.ref_pfd)", "v(xdut.fb)", "v(xdut.vtune)", "v(xdut.vco_p,xdut.vco_n)", "i(vdd)"]
-    stop = cp_en_at + SETTLE
-    waves = bench.transient("settle", bench.stimulus(band, vtune, slow, cp_en_at, shift), stop, vectors)
     t, ref_wave = waves["v(xdut.ref_pfd)"]
     ref_edges = crossings(t, ref_wave, 0.5 * vdd, "rise")
     fb_edges = crossings(*waves["v(xdut.fb)"], 0.5 * vdd, "rise")
@@ -863,8 +956,8 @@ def run_loop(bench):
     model = LoopModel(loop.params(lock))
     charge, current = loop.charge_curve()
     lags, _ = model.settle(errors.size, lag, frequency_error, charge=charge, current=current)
-    # The settling run's fb can fall away from the preview's (316 ps at fast, not traced), so the
-    # gap is a share of the step at the first edge rather than of the preset.
+    # The gap is a share of the step at the first edge, which the placement sets to within the
+    # prediction of fb's edge from its period before LEAD_IN.
     gap = lockmeas.largest_gap(errors, lags, abs(lag))
     log(f"model from {lag * 1e12:.0f} ps and {frequency_error / 1e6:+.2f} MHz: largest gap {gap * abs(lag) / 100 * 1e12:.1f} ps; "
         f"last edge {lags[-1] * 1e12:+.1f} ps against {errors[-1] * 1e12:+.1f} ps")

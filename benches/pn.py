@@ -14,6 +14,8 @@ from kahti import isf, spice
 from kahti.waves import WaveformError
 
 F_NOMINAL = 6.4e9
+# At 100 steps a cycle the typ run's c0 moved from 0.077 to 0.091, its differential c0 from 0.002
+# to 0.025 and its phase noise at 1 MHz by 0.7 dB, so the kicks need 200.
 STEPS_PER_CYCLE = 200
 BAND = 3
 KICKS = 24
@@ -290,8 +292,8 @@ class Bench:
         return Measurement(self.frequency, amplitude, node_capacitance, series.rms, series.c0, fast_series.c0, c0_dc,
                            c0_differential, c0_common, response.taus[0], estimate, dbc(excess, q_max, OFFSET))
 
-    def run(self):
-        found = self.measure()
+    def run(self, checks=False):
+        found = self.measure(checks)
         estimate = found.phase_noise
 
         # print the figures, all estimated
@@ -301,9 +303,10 @@ class Bench:
         print(f"gamma_rms = {found.gamma_rms:.4f}")
         print(f"c0 = {found.c0:.4f}")
         print(f"c0_fast = {found.c0_fast:.4f}")
-        print(f"c0_dc = {found.c0_dc:.4f}")
-        print(f"c0_differential = {found.c0_differential:.4f}")
-        print(f"c0_common = {found.c0_common:.4f}")
+        if checks:
+            print(f"c0_dc = {found.c0_dc:.4f}")
+            print(f"c0_differential = {found.c0_differential:.4f}")
+            print(f"c0_common = {found.c0_common:.4f}")
         print(f"slow_tau_ns = {found.slow_tau * 1e9:.2f}")
         print(f"abs_c0 = {abs(found.c0):.4f}")
         print(f"pn_white_1mhz_dbc = {estimate.white_dbc:.2f}")
@@ -530,13 +533,18 @@ PN_CORNERS = ("typ", "slow")
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     if corner not in PN_CORNERS and os.environ.get("KAHTI_NOISE_CORNERS") != "all":
-        # No row of this bench is judged here and a run costs about 16 CPU-minutes, so CI leaves it
+        # No row of this bench is judged here and a run costs about 8 CPU-minutes, so CI leaves it
         # out; make noise-corners runs it at every corner.
         log(f"not run at {corner}: no pn row is judged at this corner (rows at {', '.join(PN_CORNERS)}); "
             "make noise-corners runs it")
         return 0
+    # The checks of c0 (a steady current after the kicks, and kicks in opposition) gate no row and
+    # cost about 8 CPU-minutes a corner, so CI leaves them out; make pn-checks runs them.
+    checks = os.environ.get("KAHTI_PN_CHECKS") == "1"
+    if not checks:
+        log("the checks of c0 by a steady current and by differential kicks are not run (make pn-checks runs them)")
     try:
-        Bench().run()
+        Bench().run(checks)
     except (WaveformError, ValueError) as error:
         raise SystemExit(f"pn: {error}")
 

@@ -145,6 +145,7 @@ every failing item on the pending list `signoff/pending`, which CI prints.
 | `make logic` | runs the logic bench (cocotb on Icarus around the phase-domain model) |
 | `make model` | runs the model bench at typ, slow and fast |
 | `make noise-corners` | runs the pn bench and the model's jitter at every corner (CI runs them where a row judges them) |
+| `make pn-checks` | runs the pn bench at typ and slow with its checks of c0 (a steady current, and kicks in opposition), which CI leaves out |
 | `make crossings` | runs the bias, vco, div and pump benches at the crossing corners and writes `doc/crossings.md` |
 | `make freqstep` | runs the transistor loop on a frequency step from the window's bottom end at slow against the models, outside CI (`doc/notes/loop-frequency-step.md`) |
 | `make layout` | draws `vco_core` and `cap_bank` in Magic into `build/layout/` |

@@ -36,7 +36,8 @@ about 1.5 MHz of the climb is left. The preview runs the same deck with the same
 and measures over its last 16 ns, so the settling run's fb edges fall where the preview's did and
 the reference is placed 0.5 ns ahead of them exactly. The preset is no longer moved by the whole
 deck's frequency error, which is logged (the whole deck locks 5 to 8 mV above the oscillator
-bench's lock point).
+bench's lock point). The preview and the settling run were later made one run, which
+places the reference when the lead-in ends (`ci-cpu-budget.md`).
 
 | corner | count | lock error | mean offset | residual | model error |
 |---|---|---|---|---|---|

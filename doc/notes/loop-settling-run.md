@@ -40,3 +40,18 @@ the bench past 30 CPU-minutes. An oscillator that starts at its settled state (e
 the core, the dividers' and the buffer's coupling networks preset) would not need the longer run.
 The cost of a step and of the settling run are printed (`cost_ms_per_step`, `settle_cpu_min`) at
 every corner.
+
+## The full step at fast
+
+Once the reference was placed in the same run as the settling (`ci-cpu-budget.md`), every
+corner started from a 0.5 ns lag (513 to 515 ps); before, fast had started from 195 ps. The preset
+that left the least movement over the last 20 cycles then ended fast on a slow undershoot: the
+lag reached −48.7 ps at 210 ns and was −34 ps at the end, a lock error of 49.31 ps against the
+50 ps limit, with the model at −43 ps at the same point (`loop` bench at fast, extracted core,
+model_error_pct 5.4 %). The model had said so: for the 30 mV preset it kept, its own last 20
+cycles reached −47.8 ps.
+
+The bench now keeps the preset whose last 20 cycles in the model stay closest to lock, taking
+the larger of their largest error and their movement (`choose_preset`). On the same runs'
+decks that picks 35, 25 and 50 mV below lock at typ, slow and fast, where the model gives 11.3,
+2.8 and 26.0 ps, against 30, 25 and 30 mV and 17.1, 2.8 and 47.8 ps before.

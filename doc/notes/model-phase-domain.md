@@ -104,4 +104,5 @@ sequences.
 
 These are `signoff sim signoff/kahti.toml loop` runs at each corner on the extracted core. At fast
 the settling run's fb fell 316 ps from where the preview run had put it, so the step there was
-195 ps instead of 0.5 ns. That shift was not traced.
+195 ps instead of 0.5 ns. That shift was not traced. The reference is now placed within the settling run itself
+(`ci-cpu-budget.md`), and every corner starts from 513 to 515 ps.

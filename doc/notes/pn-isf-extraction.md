@@ -13,7 +13,9 @@ The bench is a command bench. Add it to a configuration whose cells hold `vco_co
 
     signoff sim build/dev/pn.toml pn --corner typ
 
-It takes about 16 CPU-minutes a corner, of which the differential kicks take 3. The
+It takes about 8 CPU-minutes a corner. The checks of c0 (`c0_dc`, `c0_differential`, `c0_common`)
+gate no row and double that, so they run only with `KAHTI_PN_CHECKS=1`, which `make pn-checks` sets
+at typ and slow; CI leaves them out. The
 oscillator runs at band 3 with VDD/2 at the loop filter's input, so vtune reaches the varactors
 through R3 and carries the ripple at twice the carrier as in the loop. It drives the first
 divider and the output buffer, each with its own estimated load, as in the loop. When a cell of the
@@ -26,9 +28,9 @@ load is missing from the netlist, a cap_cmim of about 25 fF stands in for its in
 | `fcorner_khz` | 1/f^3 corner |
 | `abs_c0`, `c0` | DC term of the ISF of outp, with and without its sign |
 | `c0_fast` | c0 of the fast step alone, without the slow mode |
-| `c0_dc` | c0 from the frequency shift of a steady current, as a check |
-| `c0_differential` | c0 from equal and opposite kicks into outp and outn |
-| `c0_common` | c0 for equal kicks into both nodes, 2 c0 - c0_differential |
+| `c0_dc` | c0 from the frequency shift of a steady current, as a check (checks only) |
+| `c0_differential` | c0 from equal and opposite kicks into outp and outn (checks only) |
+| `c0_common` | c0 for equal kicks into both nodes, 2 c0 - c0_differential (checks only) |
 | `slow_tau_ns` | time constant of the slow mode found in the kick fit |
 | `gamma_rms`, `c_node_ff` | rms of the ISF, node capacitance used in q_max |
 | `freq_ghz`, `amp_diff_mv` | frequency and differential peak amplitude |

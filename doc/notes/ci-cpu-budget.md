@@ -1,0 +1,58 @@
+# CI over its CPU budget
+
+## What failed
+
+The clean-clone CI run of the loop re-centred on the drawn C2 (`.ci/run` with an empty HOME) took
+53.2 minutes of wall time and 239.1 CPU-minutes (user and system time of the whole run), against
+an aim of 30 minutes and a budget of 200 CPU-minutes. Both configurations ended as they should
+(kahti SIGNOFF OPEN with only pending rows open, kahti_vco SIGNOFF PASS).
+
+## Cause
+
+Read from the run folders of that CI run (`build/signoff/kahti/spec/*/*/command.log`, seconds of
+ngspice CPU at typ):
+
+| run | CPU | where |
+|---|---|---|
+| loop bench, settling run (0.38 µs of the whole deck) | 932 s | every corner |
+| loop bench, preset run (88 ns of the same deck, pump off) | 248 s | every corner |
+| detector deck (eight placements, four periods each, 2 ps steps) | 214 s | loop and model benches, every corner, and the margin fault |
+| pn bench, reference and kicked runs with the steady-current check | 390 + 390 s | typ and slow |
+| pn bench, kicks in opposition | 188 s | typ and slow |
+| model bench, the jitter's oscillator measurement (reference and kicked) | 241 + 233 s | typ, and again under the margin fault |
+
+The margin fault (`zero_resistor_short.patch`) reruns the whole model bench at every corner,
+because the phase margin row reads `model.pm_deg`, and at typ that includes the jitter estimate.
+
+## Fix
+
+Three changes, each checked against the run before it:
+
+1. The detector deck's largest step is 5 ps (`DETECTOR_STEP` in `benches/pll.py`). At the loop
+   bench's lock points it moved the charge a period by at most 0.04 fC, the gain by 0.1 % and the
+   latency by 1 ps at typ, slow and fast, and took 81 s of CPU against 214 s at typ (decks run
+   alone, three at a time). 10 ps moved the gain by 0.3 % and 25 ps by 4 %; three periods a
+   placement in place of four moved it by 3 %. Both were left.
+2. The pn bench runs its two checks of c0 (a steady current after the kicks, and kicks into outp
+   and outn in opposition) only under `make pn-checks`. They gate no row. The figures they gave on
+   the present core are those of the CI run above (typ: `c0_dc` 0.0704, `c0_differential` 0.0016,
+   `c0_common` 0.152). At 100 steps a cycle in place of 200 the typ run's c0 moved from 0.077 to
+   0.091 and its phase noise at 1 MHz by 0.7 dB, and with 12 kicks in place of 24 its phase noise
+   moved by 0.5 dB; both were left.
+3. The loop bench's preset run and settling run are one run (`Bench.aligned_settle`). The run
+   stops at 70 and 80 ns to read fb's last edge and period and the phase of the PFD's reference
+   edge, stops again once the reference source has been low for 50 ps, moves the source's delay
+   there so that the PFD's next reference edge comes 0.5 ns before an fb edge, and enables the
+   pump 1.5 ns after that edge. The source is low on both sides of the move, so the reference has
+   one long phase and no step. The lead-in's frequency, divider delay and reset pulse are read
+   over 64 to 80 ns, with the pump off. Before this, at fast, the settling run's fb fell 316 ps
+   from where the separate preset run had put it, so the step there was 195 ps in place of 0.5 ns.
+   A first version placed the source's edge, not the PFD's: the reference is inverted on its way
+   in, so fb led by 2.1 ns at slow and the bench stopped. A 12 ns run at slow after the repair put
+   the PFD's edge 499 ps ahead of fb.
+
+## Not done
+
+The jitter estimate has no bench of its own. The locked row `jitter_rms` reads `model.jitter_ps`,
+so the estimate has to be printed by the model bench, and the margin fault, which reruns the model
+bench, runs it again at typ.
