@@ -411,3 +411,19 @@ finding 24 of the third review, L2 finding 25 and L6 finding 30.
      - ``make freqstep`` outside CI, at slow on the final filter, a step of −148.7 MHz: peak lag
        1577 ps on transistors against 1620 ps in the large-signal model (13.7 %), while the linear
        model misses by 60.7 %. The top end of the window and the other corners were not run.
+   * - L7
+     - A clean-clone CI run took 239.1 CPU-minutes against 200, because the margin fault reruns the
+       whole model bench, the detector deck ran at 2 ps steps, the pn bench ran its checks of c0
+       and the loop bench ran its preset deck apart from the settling run. The jitter estimate
+       can't have a bench of its own, because the locked jitter row reads ``model.jitter_ps``.
+     - minor
+     - Detector deck at 5 ps, the pn bench's checks of c0 under ``make pn-checks``, and the
+       reference placed within the settling run (``doc/notes/ci-cpu-budget.md``).
+     - Clean-clone ``.ci/run``: 46.7 minutes, 199.9 CPU-minutes, exit 0.
+   * - L8
+     - With the full 0.5 ns step at fast, the preset that left the least movement ended on a slow
+       undershoot, a lock error of 49.31 ps (limit 50 ps).
+     - serious
+     - The preset is the one whose last 20 cycles in the model stay closest to lock
+       (``doc/notes/loop-settling-run.md``).
+     - ``loop`` bench in the same CI run: 13.64, 4.28 and 25.12 ps at typ, slow and fast.

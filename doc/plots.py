@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet plots"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -13,14 +14,25 @@ import numpy as np  # noqa: E402
 from kahti import lockmeas  # noqa: E402
 from kahti.waves import crossings, read_wrdata  # noqa: E402
 
-SETTLE_VECTORS = ["v(xdut.ref_pfd)", "v(xdut.fb)", "v(xdut.vtune)", "v(xdut.vco_p,xdut.vco_n)", "i(vdd)"]
+def settle_vectors(run):
+    """Vectors of the settling run's wrdata line, and the moment its reference was placed."""
+    deck = (Path(run) / "settle.sp").read_text()
+    found = re.search(r"(?m)^wrdata\s+\S+\s+(.+)$", deck)
+    moved = re.search(r"(?m)^placed move (\S+)\s*$", (Path(run) / "settle.log").read_text())
+    if not found or not moved:
+        sys.exit(f"plots: {run} holds no settling run with a placed reference")
+    return found[1].split(), float(moved[1])
 
 
 def lock(run, output):
-    waves = read_wrdata(Path(run) / "settle.txt", SETTLE_VECTORS)
+    vectors, moved = settle_vectors(run)
+    waves = read_wrdata(Path(run) / "settle.txt", vectors)
     time, ref = waves["v(xdut.ref_pfd)"]
     level = 0.5 * (ref.max() + ref.min())
+
+    # edges from the reference's placement on
     ref_edges = crossings(time, ref, level, "rise")
+    ref_edges = ref_edges[ref_edges > moved]
     fb_edges = crossings(*waves["v(xdut.fb)"], level, "rise")
     edge_times, errors = lockmeas.phase_errors(ref_edges, fb_edges)
 
@@ -42,7 +54,7 @@ def lock(run, output):
     bottom.axhline(-50, color="grey", lw=0.5)
     bottom.set_ylabel("fb - ref (ps)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("Lock transient at typical, transistor loop (schematic) and model")
+    top.set_title("Lock transient at typical, transistor loop (extracted core) and model")
     figure.tight_layout()
     figure.savefig(output)
     print(f"plots: wrote {output}")

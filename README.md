@@ -32,7 +32,8 @@ Every figure below comes from the extracted layout of the oscillator core and it
 schematic of every other block (the coil is a model). They are the figures of
 `signoff sim signoff/kahti.toml BENCH --corner CORNER` runs of each bench on the present circuits,
 at typ, slow and fast where a row names no single corner, and the clean-clone CI run
-(`signoff run signoff/kahti.toml`) repeats the same decks. Phase noise, jitter, the 1/f³ corner and c0 are estimates from
+(`signoff run signoff/kahti.toml`) repeats the same decks. The `loop` figures are those of that CI
+run, after the reference was placed within the settling run. Phase noise, jitter, the 1/f³ corner and c0 are estimates from
 the ISF and `.noise`, because ngspice devices are silent in a transient. Margin, bandwidth, jitter
 and cold-start time come from the phase-domain model on the blocks' measured figures.
 
@@ -51,11 +52,11 @@ and cold-start time come from the phase-domain model on the blocks' measured fig
 | Loop bandwidth (open-loop crossover), farthest from 4 MHz | 2.8 to 5.2 MHz | 3.39 MHz (fast) | `model` | extracted core | met |
 | Integrated jitter, 10 kHz to 100 MHz (estimated) | ≤ 1.5 ps at typ | 0.29 ps (typ) | `model` | extracted core | met |
 | Cold-start lock, band search included | ≤ 30 µs | 20.40 µs (fast) | `model` | extracted core | met |
-| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 20.2 ps (typ) | `loop` | extracted core | met |
-| Lock error at every corner | ≤ 50 ps | 20.2 ps (typ) | `loop` | extracted core | met |
+| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 13.6 ps (typ) | `loop` | extracted core | met |
+| Lock error at every corner | ≤ 50 ps | 25.1 ps (fast) | `loop` | extracted core | met |
 | VCO cycles over ten reference cycles, less 320 | 0 | 0 (every corner) | `loop` | extracted core | met |
 | First correction in the right direction | 1 | 1 (every corner) | `loop` | extracted core | met |
-| Model against transistors over the settling run | ≤ 20 % | 11.85 % (slow) | `loop` | extracted core | met |
+| Model against transistors over the settling run | ≤ 20 % | 11.4 % (slow) | `loop` | extracted core | met |
 | Power of the locked loop | ≤ 36 mW at typ | 15.0 mW (typ) | `loop` | extracted core | met |
 | Lost reference flagged | ≤ 160 ns |  | `lostref` |  | not built |
 | Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 18, 0 | `logic` | RTL | met |
@@ -86,11 +87,11 @@ Other figures of the same run, for review:
 | static phase error, nominal (ps, `pump`) | 0.8 | 4.3 | 5.7 |
 | VCO amplitude, differential peak (V, `vco`) | 1.08 | 0.72 | 1.26 |
 | window left after a temperature swing (mV, `vco_drift`) | 255 | 106 | 227 |
-| divider delay, VCO to fb (ps, `loop`) | 619 | 834 | 480 |
-| first phase error of the settling run (ps, `loop`) | 510 | 515 | 195 |
-| mean offset, residual about it (ps, `loop`) | 15.5, 5.8 | 0.1, 3.6 | 3.0, 5.3 |
-| vtune drift over the last 20 cycles (µV, `loop`) | 786 | 2492 | 3345 |
-| 2f0 ripple on vtune (mV, `loop`) | 64 | 38 | 72 |
+| divider delay, VCO to fb (ps, `loop`) | 619 | 835 | 479 |
+| first phase error of the settling run (ps, `loop`) | 517 | 515 | 521 |
+| mean offset, residual about it (ps, `loop`) | 10.7, 3.7 | 0.0, 4.3 | 22.5, 6.9 |
+| vtune drift over the last 20 cycles (µV, `loop`) | 1721 | 2311 | 6588 |
+| 2f0 ripple on vtune (mV, `loop`) | 64 | 38 | 71 |
 | power of the locked loop (mW, `loop`) | 15.0 | 11.5 | 19.0 |
 
 The filter is second order: R of 4.0 kΩ in series with C1 of 50 pF, and a drawn C2 of 1.0 pF,
@@ -105,6 +106,9 @@ The lock error is met at every corner once the PFD's up side is held back by an 
 detector's static offset (`doc/notes/pfd-offset-trim.md`). The loop bench enables the pump about
 75 ns into its run, after the oscillator has settled from its start, so the settling run sees the
 loop's own response and counts 320 cycles at every corner (`doc/notes/loop-count-window.md`).
+The reference is placed 0.5 ns ahead of fb within the same run, and the preset vtune is the one
+whose last 20 cycles stay closest to lock in the model (`doc/notes/ci-cpu-budget.md`,
+`doc/notes/loop-settling-run.md`).
 The model meets the plan's 57° of margin and its 3.0 to 4.9 MHz crossover at every corner and both K_vco ends. The stretch row on c0 is missed. The 1/f³ corner is set by
 the flicker of the tail mirror and the bias block, which the tail gate's filter holds back
 (`doc/notes/pn-tail-flicker.md`). The jitter estimate by source is in `doc/phase_noise.png`. The
@@ -117,7 +121,7 @@ crossing corners outside CI are in `doc/crossings.md`.
 ![Phase noise by source](doc/phase_noise.png)
 
 The plots come from the same runs at typ (`doc/plots.py`, from the `loop`, `vco` and `model` run
-folders). The tuning curves were not redrawn, because the oscillator did not change. The phase
+folders), the lock transient from the CI run's `loop` folder. The tuning curves were not redrawn, because the oscillator did not change. The phase
 noise plot is the model's estimate.
 
 The oscillator core and its band bank are drawn by `layout/vco_core.tcl` from the kit's device

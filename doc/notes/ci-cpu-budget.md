@@ -51,6 +51,18 @@ Three changes, each checked against the run before it:
    in, so fb led by 2.1 ns at slow and the bench stopped. A 12 ns run at slow after the repair put
    the PFD's edge 499 ps ahead of fb.
 
+## Result
+
+The clean-clone CI run of these changes (`.ci/run` with an empty HOME) took 46.7 minutes of wall
+time and 199.9 CPU-minutes (198.7 user, 1.2 system), and ended as before (kahti SIGNOFF OPEN on
+pending rows alone, kahti_vco SIGNOFF PASS). Its spec check took 1580 s against 1829 s, and its
+faults 996 s against 1116 s. The loop bench's ngspice runs took 1271, 1167 and 1252 s at typ,
+slow and fast (the one settling run 1065, 966 and 1044 s of them), the model bench's 312, 400 and
+405 s without the jitter's 515 s at typ, and the pn bench's 503 and 502 s at typ and slow.
+
+The budget is met by 0.1 CPU-minute, which is within the spread between runs on this machine.
+The lost-reference bench, which is not built yet, will need room of its own.
+
 ## Not done
 
 The jitter estimate has no bench of its own. The locked row `jitter_rms` reads `model.jitter_ps`,

@@ -55,3 +55,5 @@ The bench now keeps the preset whose last 20 cycles in the model stay closest to
 the larger of their largest error and their movement (`choose_preset`). On the same runs'
 decks that picks 35, 25 and 50 mV below lock at typ, slow and fast, where the model gives 11.3,
 2.8 and 26.0 ps, against 30, 25 and 30 mV and 17.1, 2.8 and 47.8 ps before.
+The clean-clone CI run with this choice gave lock errors of 13.64, 4.28 and 25.12 ps on transistors
+at typ, slow and fast, with model_error_pct of 6.97, 11.40 and 4.74 %.

@@ -102,6 +102,15 @@ sequences.
 | slow | 515 ps | 11.85 % | 61.0 ps |
 | fast | 195 ps | 10.62 % | 20.7 ps |
 
+With the reference placed within the settling run and the preset that ends closest to lock, the
+clean-clone CI run gave:
+
+| loop bench | first error | model_error_pct | largest gap | lock error |
+|---|---|---|---|---|
+| typ | 517 ps | 6.97 % | 36.0 ps | 13.64 ps |
+| slow | 514 ps | 11.40 % | 58.7 ps | 4.28 ps |
+| fast | 521 ps | 4.74 % | 24.7 ps | 25.12 ps |
+
 These are `signoff sim signoff/kahti.toml loop` runs at each corner on the extracted core. At fast
 the settling run's fb fell 316 ps from where the preview run had put it, so the step there was
 195 ps instead of 0.5 ns. That shift was not traced. The reference is now placed within the settling run itself
