@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)/model
 # one BLAS thread a process, because the benches already run one process a core
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all deps loop tuning noise plots logic model noise-corners pn-checks crossings freqstep test unit signoff behavioural layout extracted layout-check layout-plot clean
+.PHONY: all deps loop tuning noise plots logic model noise-corners pn-checks flow crossings freqstep test unit signoff behavioural layout extracted layout-check layout-plot clean
 
 all: loop
 
@@ -67,6 +67,10 @@ layout-plot: layout
 # the logic bench alone (cocotb on Icarus around the phase-domain model)
 logic: $(DEPS)
 	$(SIGNOFF) sim signoff/kahti.toml logic
+
+# the logic through the kit's OpenROAD flow (about 4 minutes on two cores, run folder build/flow)
+flow: $(DEPS)
+	$(SIGNOFF) sim signoff/kahti.toml flow
 
 # the model bench at every corner
 model: $(DEPS)

@@ -66,9 +66,13 @@ TYP = PlantParams(
 # two simulators at once, about equal in length
 GROUPS = {
     "group_a": ["monitor_accuracy", "cold_start_mid_0", "cold_start_mid_1", "cold_start_boundary_2",
-                "cold_start_boundary_3", "registers", "band_override"],
-    "group_b": ["monitor_flag", "cal_out_of_range", "clk_mon_dead", "reference_missing", "reference_lost",
-                "reference_back", "drift_latched_edge", "band_step", "stuck_bit2_high", "stuck_bit2_low"],
+                "cold_start_boundary_3", "registers", "band_override", "reference_lost",
+                "stuck_typ_bit0_low", "stuck_typ_bit0_high", "stuck_typ_bit1_low", "dropout_4us", "dropout_7us",
+                "dropout_9us", "dropout_19us", "reference_sticky"],
+    "group_b": ["monitor_flag", "cal_out_of_range", "clk_mon_dead", "reference_missing", "reference_lost_band5",
+                "reference_back", "drift_latched_edge", "band_step", "stuck_bit2_high", "stuck_bit2_low",
+                "stuck_typ_bit1_high", "stuck_typ_bit2_low", "stuck_typ_bit2_high", "dropout_13us", "dropout_21us",
+                "dropout_every_10us"],
 }
 RESET = ["reset_unknowns"]
 
@@ -182,6 +186,8 @@ def main():
     failures = summary["failures"] + (1 if counts is None or counts[1] else 0)
     if summary["failed"]:
         log("failed cases: " + ", ".join(summary["failed"]))
+    if summary["stuck_unseen"]:
+        log("stuck bits that equal the right band's bit, unseen by the search: " + ", ".join(summary["stuck_unseen"]))
     usage = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
@@ -190,7 +196,8 @@ def main():
     print(f"cases = {summary['cases']}")
     if counts is not None:
         print(f"latches = {counts[1]}")
-    for name in ("monitor_error_pct", "flag_windows", "stuck_band_flag_us", "x_after_reset"):
+    for name in ("monitor_error_pct", "flag_windows", "stuck_band_flag_us", "x_after_reset", "ref_lost_flag_ns",
+                 "ref_lost_worst_stop_ns", "dropout_fail_us"):
         if summary[name] is None:
             log(f"{name} was not measured")
         elif isinstance(summary[name], int):

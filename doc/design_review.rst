@@ -427,3 +427,58 @@ finding 24 of the third review, L2 finding 25 and L6 finding 30.
      - The preset is the one whose last 20 cycles in the model stay closest to lock
        (``doc/notes/loop-settling-run.md``).
      - ``loop`` bench in the same CI run: 13.64, 4.28 and 25.12 ps at typ, slow and fast.
+
+Cases of the logic's own reading
+--------------------------------
+
+These cases were found by running the logic bench's harness and typical plant on cases of the
+review's own, and by reading the RTL. They are findings 26 to 29 of the third review and one
+found with them. Every run named is the logic bench (RTL in Icarus on the phase-domain model,
+typical plant, ``doc/notes/logic-repairs.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - Bit 1 stuck at 0, bit 0 stuck at 0 and bit 2 stuck at 1 lock on bands 1, 2 and 4 with no
+       flag, and the stuck-band figure came only from plants where no band can lock.
+     - serious
+     - Each trial must move the count by at least half of its bit's step, and the chosen band may
+       count at most 5 above 256; otherwise cal_fail with CAUSE bit 3.
+     - Six ``stuck_typ_*`` cases: four flagged, the worst at 17.60 µs; bit 1 at 1 and bit 2 at 0
+       unseen, because band 3 needs those values.
+   * - G2
+     - A 1 µs dropout at 7, 9 or 13 µs ends in cal_fail at 29.01 µs (CAUSE 0x44) although the
+       loop locks, and with timers cleared a reference dropping out every 10 µs would restart the
+       search for ever.
+     - serious
+     - A dropout before the first lock restarts from step 1 with every timer cleared, and the
+       third sets cal_fail with CAUSE bit 7.
+     - ``dropout_4us`` to ``dropout_21us`` lock (26.56 to 39.69 µs after en);
+       ``dropout_every_10us`` ends in cal_fail at 31.03 µs, CAUSE 0xC0.
+   * - G3
+     - STATUS bits 0 and 1 take the raw ref_lost from the clk_mon domain, and the bus shows a lost
+       reference only for 60 to 100 ns after it returns.
+     - moderate
+     - Both go through the two-flop synchroniser into clk_log, and STATUS bit 3 is a sticky
+       lost-reference bit cleared by writing 1. The pins carry the live flags.
+     - ``reference_sticky``.
+   * - G4
+     - The lost-reference flag time was taken from the first missing edge at one clk_mon phase
+       (103.5 ns).
+     - moderate
+     - Measured from the last edge present at 16 stop positions 5 ns apart, at the lock point
+       and with band 5 forced.
+     - ``reference_lost`` and ``reference_lost_band5``: worst 114.9 ns, at the 0 ns stop.
+   * - G5
+     - STATUS read 0x88 after reset against the documented 0x00, and the handshake timeout fired
+       at 65 cycles against 64.
+     - minor
+     - STATUS reads 0x80 after reset (busy from en) as documented, and the timeout fires at 64.
+     - ``registers`` (20 reads in the first 400 ns) and ``clk_mon_dead``.

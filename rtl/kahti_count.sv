@@ -76,7 +76,7 @@ module kahti_count #(
             count <= held;
             done <= 1'b1;
             state <= IDLE;
-          end else if (waited == LIMIT) begin
+          end else if (waited == LIMIT - 1'b1) begin
             timeout <= 1'b1;
             state <= IDLE;
           end else begin

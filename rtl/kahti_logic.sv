@@ -21,17 +21,19 @@ module kahti_logic (
 );
 
   logic rst_log_n, rst_mon_n;
-  logic restart, band_override, open_loop, lol_clear;
-  logic [2:0] override_band, search_band, cause, state_code;
+  logic restart, band_override, open_loop, lol_clear, ref_clear;
+  logic [2:0] override_band, search_band, state_code;
+  logic [4:0] cause;
   logic [7:0] tolerance, offset, lock_count;
-  logic search_start, search_abort, search_done, search_busy;
+  logic search_start, search_abort, search_done, search_busy, search_stuck;
   logic seq_hold, seq_cp_en, track, busy;
   logic lock_state, lock_drop;
   logic [1:0] lock_edges;
   logic activity;
   logic [1:0] activity_count;
   logic ref_lost_log, ref_seen, ref_gone;
-  logic lol_state, clk_missing;
+  logic lol_state, clk_missing, ref_dropped;
+  logic lock_status, lol_status;
 
   logic search_count_start, search_count_ready, search_count_done, search_count_timeout;
   logic [9:0] search_count;
@@ -72,10 +74,11 @@ module kahti_logic (
     .tolerance      (tolerance),
     .offset         (offset),
     .lol_clear      (lol_clear),
-    .lock           (lock),
-    .lol            (lol),
+    .ref_clear      (ref_clear),
+    .lock           (lock_status),
+    .lol            (lol_status),
     .cal_fail       (cal_fail),
-    .ref_lost       (ref_lost_log),
+    .ref_dropped    (ref_dropped),
     .clk_missing    (clk_missing),
     .monitor_flag   (monitor_flag),
     .monitor_valid  (monitor_valid),
@@ -99,6 +102,7 @@ module kahti_logic (
     .search_start (search_start),
     .search_abort (search_abort),
     .search_done  (search_done),
+    .search_stuck (search_stuck),
     .count_timeout(count_timeout),
     .lock         (lock_state),
     .hold         (seq_hold),
@@ -124,7 +128,8 @@ module kahti_logic (
     .count        (search_count),
     .band         (search_band),
     .busy         (search_busy),
-    .done         (search_done)
+    .done         (search_done),
+    .stuck        (search_stuck)
   );
 
   kahti_count #(
@@ -254,12 +259,19 @@ module kahti_logic (
     if (!rst_log_n) begin
       lol_state <= 1'b0;
       clk_missing <= 1'b0;
+      ref_dropped <= 1'b0;
     end else begin
       if (lock_drop || (ref_gone && lock_state)) lol_state <= 1'b1;
       else if (lol_clear || restart) lol_state <= 1'b0;
       if (count_timeout) clk_missing <= 1'b1;
       else if (restart) clk_missing <= 1'b0;
+      if (ref_gone) ref_dropped <= 1'b1;
+      else if (ref_clear) ref_dropped <= 1'b0;
     end
+
+  // give the bus lock and lol from clk_log only
+  assign lock_status = lock_state && !ref_lost_log;
+  assign lol_status = lol_state || (lock_state && ref_lost_log);
 
   // drive the outputs
   // ref_lost acts from the clk_mon domain because clk_log stops with the reference.

@@ -16,17 +16,18 @@ module kahti_registers (
   output logic [7:0]  tolerance,
   output logic [7:0]  offset,
   output logic        lol_clear,
+  output logic        ref_clear,
 
   input  logic        lock,
   input  logic        lol,
   input  logic        cal_fail,
-  input  logic        ref_lost,
+  input  logic        ref_dropped,
   input  logic        clk_missing,
   input  logic        monitor_flag,
   input  logic        monitor_valid,
   input  logic        busy,
   input  logic [2:0]  band,
-  input  logic [2:0]  cause,
+  input  logic [4:0]  cause,
   input  logic [2:0]  state_code,
   input  logic [12:0] reading,
   input  logic [2:0]  sequence_number,
@@ -53,9 +54,11 @@ module kahti_registers (
       tolerance <= 8'd4;
       offset <= 8'd2;
       lol_clear <= 1'b0;
+      ref_clear <= 1'b0;
     end else begin
       restart <= 1'b0;
       lol_clear <= 1'b0;
+      ref_clear <= 1'b0;
       if (wr) begin
         case (addr)
           CTRL: begin
@@ -64,7 +67,10 @@ module kahti_registers (
             open_loop <= wdata[2];
           end
           BAND: override_band <= wdata[2:0];
-          STATUS: lol_clear <= wdata[1];
+          STATUS: begin
+            lol_clear <= wdata[1];
+            ref_clear <= wdata[3];
+          end
           MON_TOL: tolerance <= wdata;
           OFFSET: offset <= wdata;
           default: ;
@@ -80,8 +86,8 @@ module kahti_registers (
       case (addr)
         CTRL: rdata <= {5'b0, open_loop, band_override, 1'b0};
         BAND: rdata <= {1'b0, band, 1'b0, override_band};
-        STATUS: rdata <= {busy, monitor_valid, monitor_flag, clk_missing, ref_lost, cal_fail, lol, lock};
-        CAUSE: rdata <= {1'b0, state_code, 1'b0, cause};
+        STATUS: rdata <= {busy, monitor_valid, monitor_flag, clk_missing, ref_dropped, cal_fail, lol, lock};
+        CAUSE: rdata <= {cause[4], state_code, cause[3:0]};
         MON_LO: rdata <= reading[7:0];
         MON_HI: rdata <= {sequence_number, reading[12:8]};
         MON_TOL: rdata <= tolerance;

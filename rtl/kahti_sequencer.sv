@@ -12,6 +12,7 @@ module kahti_sequencer (
   output logic       search_start,
   output logic       search_abort,
   input  logic       search_done,
+  input  logic       search_stuck,
   input  logic       count_timeout,
   input  logic       lock,
 
@@ -20,23 +21,24 @@ module kahti_sequencer (
   output logic       track,
   output logic       cal_fail,
   output logic       busy,
-  output logic [2:0] cause,
+  output logic [4:0] cause,
   output logic [2:0] state_code
 );
 
   localparam int WAIT_CYCLES = 100;
   localparam int LOCK_CYCLES = 1000;
   localparam int CAL_CYCLES = 2800;
+  localparam int RESTARTS = 3;
 
   typedef enum logic [2:0] {WAIT, SEARCH, TRACK, REFWAIT, FAIL} state_t;
 
   state_t state;
   logic calibrating;
-  logic resume_search;
   logic [6:0] wait_count;
   logic [9:0] release_count;
   logic [11:0] cal_count;
-  logic no_lock, global_late, failing;
+  logic [1:0] restarts;
+  logic no_lock, global_late, dropped, too_many, failing;
 
   assign track = state == TRACK;
   assign busy = calibrating && state != FAIL;
@@ -46,14 +48,20 @@ module kahti_sequencer (
   // Both stand still in open loop, because no lock is expected there.
   assign no_lock = state == TRACK && !open_loop && release_count == 10'(LOCK_CYCLES - 1);
   assign global_late = !open_loop && cal_count == 12'(CAL_CYCLES - 1);
-  assign failing = calibrating && state != FAIL && !lock && (no_lock || global_late || count_timeout);
+  assign failing = calibrating && state != FAIL && !lock && (no_lock || global_late || count_timeout || search_stuck);
+
+  // restart on a dropout before the first lock
+  // The third one fails instead, so a reference that keeps dropping out cannot hold
+  // calibration off for ever.
+  assign dropped = calibrating && state != FAIL && state != REFWAIT && ref_lost;
+  assign too_many = dropped && restarts == 2'(RESTARTS - 1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       cal_count <= '0;
       release_count <= '0;
     end else begin
-      if (restart) cal_count <= '0;
+      if (restart || (calibrating && state == REFWAIT)) cal_count <= '0;
       else if (calibrating && !open_loop && state != FAIL) cal_count <= cal_count + 1'b1;
 
       if (state != TRACK) release_count <= '0;
@@ -69,8 +77,8 @@ module kahti_sequencer (
       cal_fail <= 1'b0;
       cause <= '0;
       calibrating <= 1'b1;
-      resume_search <= 1'b0;
       wait_count <= '0;
+      restarts <= '0;
       search_start <= 1'b0;
       search_abort <= 1'b0;
     end else begin
@@ -86,12 +94,20 @@ module kahti_sequencer (
         cause <= '0;
         calibrating <= 1'b1;
         wait_count <= '0;
+        restarts <= '0;
         search_abort <= 1'b1;
-      end else if (failing) begin
+      end else if (failing || too_many) begin
         state <= FAIL;
         cal_fail <= 1'b1;
-        cause <= {global_late, count_timeout, no_lock};
+        cause <= {too_many, search_stuck, global_late, count_timeout, no_lock};
         search_abort <= 1'b1;
+      end else if (dropped) begin
+        hold <= 1'b1;
+        cp_en <= 1'b0;
+        wait_count <= '0;
+        restarts <= restarts + 1'b1;
+        search_abort <= 1'b1;
+        state <= REFWAIT;
       end else begin
         case (state)
           WAIT:
@@ -108,11 +124,7 @@ module kahti_sequencer (
               wait_count <= wait_count + 1'b1;
             end
           SEARCH:
-            if (ref_lost) begin
-              search_abort <= 1'b1;
-              resume_search <= 1'b1;
-              state <= REFWAIT;
-            end else if (search_done) begin
+            if (search_done) begin
               hold <= 1'b0;
               cp_en <= 1'b1;
               state <= TRACK;
@@ -121,14 +133,12 @@ module kahti_sequencer (
             if (ref_lost) begin
               hold <= 1'b1;
               cp_en <= 1'b0;
-              resume_search <= 1'b0;
               state <= REFWAIT;
             end
           REFWAIT:
             if (!ref_lost) begin
-              if (resume_search) begin
-                search_start <= 1'b1;
-                state <= SEARCH;
+              if (calibrating) begin
+                state <= WAIT;
               end else begin
                 hold <= 1'b0;
                 cp_en <= 1'b1;

@@ -54,6 +54,32 @@ def test_stuck_band_takes_the_later_flag_in_either_order():
     assert summary["failures"] == 2
 
 
+def test_stuck_band_counts_unseen_cases_but_not_misses():
+    print("stuck-band figure with a case shown unseen, and with a case neither flagged nor unseen")
+    base = records()
+    unseen = {"case": "stuck_typ_bit2_low", "title": "", "passed": True, "figures": {"stuck_unseen": 1}}
+    summary = summarise(base + [unseen], NAMES)
+    assert summary["stuck_band_flag_us"] == pytest.approx(29.02)
+    assert summary["stuck_unseen"] == ["stuck_typ_bit2_low"]
+    missed = {"case": "stuck_typ_bit1_low", "title": "", "passed": False, "figures": {}}
+    assert summarise(base + [unseen, missed], NAMES)["stuck_band_flag_us"] is None
+
+
+def test_ref_lost_figure_keeps_its_stop_position():
+    print("worst ref_lost delay of two sweeps, with the stop position of that sweep")
+    sweeps = [{"case": "reference_lost", "title": "", "passed": True,
+               "figures": {"ref_lost_flag_ns": 112.8, "ref_lost_worst_stop_ns": 0.0}},
+              {"case": "reference_lost_band5", "title": "", "passed": True,
+               "figures": {"ref_lost_flag_ns": 114.9, "ref_lost_worst_stop_ns": 40.0}}]
+    for order in (sweeps, sweeps[::-1]):
+        summary = summarise(records() + order, NAMES)
+        assert summary["ref_lost_flag_ns"] == pytest.approx(114.9)
+        assert summary["ref_lost_worst_stop_ns"] == pytest.approx(40.0)
+    lone = [{**sweeps[1], "figures": {"ref_lost_flag_ns": 114.9}}]
+    with pytest.raises(LogicSimError, match="stop position"):
+        summarise(records() + lone, NAMES)
+
+
 def test_monitor_figures_pick_the_worst_in_either_order():
     print("monitor error and windows to flag from two records each, in both orders")
     base = records()

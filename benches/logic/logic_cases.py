@@ -7,7 +7,7 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer
 
 from kahti import logicsim as sim
 from kahti.plant import Plant
@@ -19,6 +19,14 @@ LOCK_WINDOW_US = 1.28
 MONITOR_WINDOW_US = 40.96
 LOCK_WINDOW_COUNT = 64
 QUALIFY_COUNTS = (63, 65)
+HANDSHAKE_CYCLES = 64
+REF_LOST_LIMIT_NS = 160
+STOP_POSITIONS = 16
+
+# CAUSE bits
+NO_LOCK, HANDSHAKE, LATE, STUCK_BAND, DROPOUTS = 0x01, 0x02, 0x04, 0x08, 0x80
+# STATUS bits
+LOCK, LOL, REF_DROPPED, BUSY = 0x01, 0x02, 0x08, 0x80
 
 
 def typ():
@@ -204,6 +212,18 @@ async def clk_mon_dead(dut, checks):
     params = typ()
     plant = Plant(params, vco_running=False)
     loop = await start(dut, checks, plant)
+
+    # count clk_log cycles from the window's close to the timeout
+    await FallingEdge(dut.search_counter.gate)
+    cycles = 0
+    while cycles < 2 * HANDSHAKE_CYCLES:
+        await RisingEdge(dut.clk_log)
+        await ReadOnly()
+        cycles += 1
+        if high(dut.search_counter.timeout):
+            break
+    checks.rule(cycles == HANDSHAKE_CYCLES, f"handshake timeout {cycles} cycles after the window closed, "
+                f"{HANDSHAKE_CYCLES} expected")
     name, at = await first(dut, loop, 12e-6, dut.lock, dut.cal_fail)
     checks.rule(name == "cal_fail", f"{name} at {at:.2f} us, cal_fail expected")
     status = await sim.read_register(dut, sim.STATUS)
@@ -211,7 +231,8 @@ async def clk_mon_dead(dut, checks):
     checks.rule(status & 0x10, f"status {status:#04x}, missing-clock bit expected")
     checks.rule(cause & 0x02, f"cause {cause:#04x}, handshake-timeout bit expected")
     checks.rule(high(dut.hold) and not high(dut.cp_en), "hold low or pump on with clk_mon dead")
-    checks.note(f"cal_fail at {at:.2f} us, status {status:#04x}, cause {cause:#04x}")
+    checks.note(f"handshake timeout {cycles} clk_log cycles after the window closed; "
+                f"cal_fail at {at:.2f} us, status {status:#04x}, cause {cause:#04x}")
 
 
 # reference
@@ -247,30 +268,90 @@ async def lock_then(dut, checks, params):
     return plant, loop
 
 
-@case("reference lost in lock, stopped just after an activity toggle")
+async def stop_sweep(dut, checks, params, plant, loop):
+    """ref_lost delay from the last reference edge present, at every stop position of a detector cycle.
+
+    Positions are counted in reference periods from the edge whose clk_log edge raises activity,
+    and the reference returns and lock comes again between them.
+    """
+    period = 1 / params.f_ref
+    worst = None
+    delays = []
+    for position in range(STOP_POSITIONS):
+        plant.trace()
+        await RisingEdge(dut.activity)
+        raised = loop.seconds() - params.log_delay
+
+        # stop one detector cycle later, where the plant has not yet gone
+        last = raised + (STOP_POSITIONS + position) * period
+        plant.stop_reference(last + period / 2)
+        name, at = await first(dut, loop, 1e-6, dut.ref_lost)
+        edges = [edge for edge in plant.ref_edges if edge <= last + period / 2]
+        if not checks.rule(name == "ref_lost", f"position {position}: ref_lost not set within 1 us"):
+            return None
+        if not checks.rule(edges and abs(edges[-1] - last) < 2e-12,
+                           f"position {position}: last edge at {edges[-1] * 1e9 if edges else 0:.3f} ns, "
+                           f"{last * 1e9:.3f} ns intended"):
+            return None
+        delay_ns = at * 1e3 - last * 1e9
+        delays.append(delay_ns)
+        checks.rule(delay_ns <= REF_LOST_LIMIT_NS, f"position {position}: ref_lost {delay_ns:.1f} ns after the last edge")
+        if worst is None or delay_ns > worst[0]:
+            worst = (delay_ns, position * period * 1e9)
+
+        # check the pins while the reference is missing
+        await sim.settle()
+        checks.rule(not high(dut.lock) and high(dut.lol) and high(dut.hold) and not high(dut.cp_en),
+                    f"position {position}: lock, lol, hold or cp_en wrong with ref_lost")
+        if position == STOP_POSITIONS - 1:
+            await Timer(2, "us")
+            await sim.settle()
+            checks.rule(high(dut.hold) and not high(dut.cp_en), "hold or cp_en released while the reference is missing")
+            parked = plant.vtune - params.v_mid
+            checks.rule(abs(parked) < 0.02, f"vtune {parked * 1e3:+.1f} mV from v_mid 2 us after the loss")
+            checks.note(f"vtune {parked * 1e3:+.1f} mV from v_mid 2 us after the last loss")
+
+        # bring the reference back and lock again
+        await Timer(200, "ns")
+        plant.start_reference(plant.t + 1e-9)
+        name, again = await first(dut, loop, 12e-6, dut.lock, dut.cal_fail)
+        if not checks.rule(name == "lock", f"position {position}: {name} after the reference returned"):
+            return None
+        await sim.write_register(dut, sim.STATUS, LOL | REF_DROPPED)
+        await Timer(1, "us")
+    plant.ref_edges = plant.fb_edges = None
+    checks.figures["ref_lost_flag_ns"] = worst[0]
+    checks.figures["ref_lost_worst_stop_ns"] = worst[1]
+    checks.note(f"ref_lost at most {worst[0]:.1f} ns after the last edge present, over {STOP_POSITIONS} stops "
+                f"5 ns apart; worst with the last edge {worst[1]:.0f} ns after the edge that raises activity")
+    checks.note("delays (ns) by stop position: " + " ".join(f"{delay:.1f}" for delay in delays))
+    return worst
+
+
+@case("reference lost in lock at every stop position of a detector cycle")
 async def reference_lost(dut, checks):
     params = typ()
     plant, loop = await lock_then(dut, checks, params)
     if plant is None:
         return
-    await RisingEdge(dut.activity)
-    missing = plant.ref_next
-    plant.stop_reference(missing)
-    name, at = await first(dut, loop, 1e-6, dut.ref_lost)
-    checks.rule(name == "ref_lost", "ref_lost not set within 1 us")
-    delay_ns = at * 1e3 - missing * 1e9
-    checks.figures["flag_ns"] = delay_ns
-    checks.rule(delay_ns <= 160, f"ref_lost {delay_ns:.1f} ns after the first missing edge")
-    checks.rule(not high(dut.lock), "lock high with ref_lost")
-    checks.rule(high(dut.lol), "lol low with ref_lost")
-    checks.rule(high(dut.hold), "hold low with ref_lost")
-    checks.rule(not high(dut.cp_en), "cp_en high with ref_lost")
-    await Timer(2, "us")
-    await sim.settle()
-    checks.rule(high(dut.hold) and not high(dut.cp_en), "hold or cp_en released while the reference is missing")
-    parked = plant.vtune - params.v_mid
-    checks.rule(abs(parked) < 0.02, f"vtune {parked * 1e3:+.1f} mV from v_mid 2 us after the loss")
-    checks.note(f"ref_lost {delay_ns:.1f} ns after the first missing edge, vtune {parked * 1e3:+.1f} mV from v_mid after 2 us")
+    checks.note(f"band {int(dut.band.value)}, vtune {plant.vtune:.3f} V in lock")
+    await stop_sweep(dut, checks, params, plant, loop)
+
+
+@case("reference lost in lock on band 5 forced, at every stop position of a detector cycle")
+async def reference_lost_band5(dut, checks):
+    params = typ()
+    plant = Plant(params, vtune=params.v_low)
+    loop = await start(dut, checks, plant)
+    await Timer(200, "ns")
+    await sim.write_register(dut, sim.BAND, 5)
+    await sim.write_register(dut, sim.CTRL, sim.OVERRIDE | sim.RESTART)
+    name, at = await first(dut, loop, 12e-6, dut.lock, dut.cal_fail)
+    if not checks.rule(name == "lock", f"no lock on band 5 ({name} at {at:.2f} us)"):
+        return
+    await Timer(1, "us")
+    checks.note(f"band {int(dut.band.value)}, vtune {plant.vtune:.3f} V in lock")
+    await stop_sweep(dut, checks, params, plant, loop)
 
 
 @case("reference back after a loss in lock: lock qualified again")
@@ -297,6 +378,135 @@ async def reference_back(dut, checks):
     await sim.settle()
     checks.rule(not high(dut.lol), "lol not cleared by writing 1")
     checks.note(f"lock again {since:.2f} us after the reference returned")
+
+
+@case("reference lost and back in lock: STATUS keeps the loss until it is written")
+async def reference_sticky(dut, checks):
+    params = typ()
+    plant, loop = await lock_then(dut, checks, params)
+    if plant is None:
+        return
+    status = await sim.read_register(dut, sim.STATUS)
+    checks.rule(status & (LOCK | LOL | REF_DROPPED) == LOCK, f"status {status:#04x} in lock before the loss")
+    plant.stop_reference(plant.ref_next)
+    name, _ = await first(dut, loop, 1e-6, dut.ref_lost)
+    if not checks.rule(name == "ref_lost", "ref_lost not set"):
+        return
+    await Timer(1, "us")
+    plant.start_reference(plant.t + 1e-9)
+    cleared = await wait_low(dut, loop, dut.ref_lost, 1e-6)
+    checks.rule(cleared, "ref_lost still high 1 us after the reference returned")
+    name, _ = await first(dut, loop, 12e-6, dut.lock, dut.cal_fail)
+    checks.rule(name == "lock", f"{name} after the reference returned")
+    await Timer(1, "us")
+    status = await sim.read_register(dut, sim.STATUS)
+    checks.rule(status & REF_DROPPED, f"status {status:#04x} after the return, lost-reference bit 3 expected")
+    checks.rule(status & LOCK and status & LOL, f"status {status:#04x} after the return, lock and lol expected")
+    await sim.write_register(dut, sim.STATUS, REF_DROPPED)
+    written = await sim.read_register(dut, sim.STATUS)
+    checks.rule(not written & REF_DROPPED, f"status {written:#04x} after writing bit 3, still set")
+    checks.rule(written & LOL, f"status {written:#04x}: writing bit 3 cleared lol")
+    checks.note(f"status {status:#04x} with the reference back, {written:#04x} after writing 0x08")
+
+
+# reference dropouts before the first lock
+
+async def dropouts(dut, checks, starts, length, limit):
+    """Cold start with the reference stopped at each of `starts` (s after en) for `length` s.
+
+    Returns (name, time in us) of lock or cal_fail, whichever comes first, and the lock state
+    at each dropout.
+    """
+    params = typ()
+    plant = Plant(params, vtune=params.v_low)
+    loop = await start(dut, checks, plant)
+    locked = []
+    for begin in starts:
+        name, at = await first(dut, loop, max(begin - loop.seconds() - 50e-9, 1e-12), dut.lock, dut.cal_fail)
+        if name is not None:
+            return name, at, locked
+        locked.append(high(dut.lock))
+        plant.stop_reference(begin)
+        await Timer(round((begin + length - loop.seconds()) * 1e12), "ps")
+        plant.start_reference(plant.t + 1e-9)
+    name, at = await first(dut, loop, limit - loop.seconds(), dut.lock, dut.cal_fail)
+    return name, at, locked
+
+
+async def dropout_once(dut, checks, begin_us, length_us):
+    begin, length = begin_us * 1e-6, length_us * 1e-6
+    name, at, locked = await dropouts(dut, checks, [begin], length, begin + length + 35e-6)
+
+    # A dropout after the first lock is a loss in lock, and lock is qualified again.
+    if name == "lock" and not locked:
+        checks.note(f"lock at {at:.2f} us, before the dropout at {begin_us:.1f} us")
+        first_lock = at
+        plant, loop = checks.loop.plant, checks.loop
+        await Timer(round((begin - loop.seconds()) * 1e12), "ps")
+        plant.stop_reference(begin)
+        await Timer(round(length * 1e12), "ps")
+        plant.start_reference(plant.t + 1e-9)
+        name, at = await first(dut, loop, 12e-6, dut.lock, dut.cal_fail)
+        back = begin_us + length_us
+        checks.rule(name == "lock" and at - back <= 10, f"{name} {at - back:.2f} us after the reference returned")
+        checks.figures["lock_us"] = at
+        checks.note(f"{length_us * 1e3:.0f} ns dropout at {begin_us:.1f} us, in lock; lock again at {at:.2f} us "
+                    f"({at - back:.2f} us after the return, first lock at {first_lock:.2f} us)")
+        return
+    back = begin_us + length_us
+    checks.rule(name == "lock", f"{name} at {at:.2f} us, lock expected")
+    checks.rule(name != "lock" or at - back <= COLD_START_LIMIT_US,
+                f"lock {at - back:.2f} us after the reference returned")
+    cause = await sim.read_register(dut, sim.CAUSE)
+    status = await sim.read_register(dut, sim.STATUS)
+    checks.rule(status & REF_DROPPED, f"status {status:#04x}, lost-reference bit expected")
+    if name == "lock":
+        checks.figures["lock_us"] = at
+    checks.note(f"{length_us * 1e3:.0f} ns dropout at {begin_us:.1f} us; {name} at {at:.2f} us "
+                f"({at - back:.2f} us after the return), band {int(dut.band.value)}, cause {cause:#04x}")
+
+
+@case("1 us reference dropout 4 us after en, in the band search")
+async def dropout_4us(dut, checks):
+    await dropout_once(dut, checks, 4.0, 1.0)
+
+
+@case("1 us reference dropout 7 us after en, in the band search")
+async def dropout_7us(dut, checks):
+    await dropout_once(dut, checks, 7.0, 1.0)
+
+
+@case("1 us reference dropout 9 us after en, in the band search")
+async def dropout_9us(dut, checks):
+    await dropout_once(dut, checks, 9.0, 1.0)
+
+
+@case("1 us reference dropout 13 us after en, in the band search")
+async def dropout_13us(dut, checks):
+    await dropout_once(dut, checks, 13.0, 1.0)
+
+
+@case("200 ns reference dropout 19 us after en, after the band search and before lock")
+async def dropout_19us(dut, checks):
+    await dropout_once(dut, checks, 19.0, 0.2)
+
+
+@case("200 ns reference dropout 21 us after en")
+async def dropout_21us(dut, checks):
+    await dropout_once(dut, checks, 21.0, 0.2)
+
+
+@case("1 us reference dropout every 10 us: cal_fail on the third restart")
+async def dropout_every_10us(dut, checks):
+    starts = [10e-6 * number for number in range(1, 6)]
+    name, at, locked = await dropouts(dut, checks, starts, 1e-6, 70e-6)
+    checks.rule(name == "cal_fail", f"{name} at {at:.2f} us, cal_fail expected")
+    checks.rule(len(locked) >= 3 and not any(locked[:3]), f"lock before the third dropout ({locked})")
+    cause = await sim.read_register(dut, sim.CAUSE)
+    checks.rule(cause & DROPOUTS, f"cause {cause:#04x}, dropout bit 7 expected")
+    checks.rule(31.0 < at < 32.0, f"cal_fail at {at:.2f} us, just after the third dropout (30 to 31 us) expected")
+    checks.figures["dropout_fail_us"] = at
+    checks.note(f"{len(locked)} dropouts; cal_fail at {at:.2f} us, cause {cause:#04x}")
 
 
 # loss of lock inside one band
@@ -363,8 +573,66 @@ async def stuck(dut, checks, factor, bit, value):
     checks.rule(at <= 30.0, f"flagged at {at:.2f} us, after 30 us")
     if name == "cal_fail":
         checks.figures["stuck_flag_us"] = at
+    cause = await sim.read_register(dut, sim.CAUSE)
     checks.note(f"bands scaled by {factor:.4f}; {name} at {at:.2f} us, logic band {int(dut.band.value)}, "
-                f"bank band {plant.physical_band}, vtune {plant.vtune:.3f} V")
+                f"bank band {plant.physical_band}, vtune {plant.vtune:.3f} V, cause {cause:#04x}")
+
+
+def right_band(params):
+    """Band a healthy bank is searched to: the highest code that counts at least the threshold."""
+    return max(band for band in range(8) if params.band_hz[band] >= F_TARGET * SEARCH_THRESHOLD)
+
+
+async def stuck_typical(dut, checks, bit, value):
+    params = typ()
+    right = right_band(params)
+    unseen = (right >> bit) & 1 == value
+    plant = Plant(params, vtune=params.v_low)
+    plant.stick_band_bit(bit, value)
+    loop = await start(dut, checks, plant)
+    name, at = await first(dut, loop, 32e-6, dut.lock, dut.cal_fail)
+    cause = await sim.read_register(dut, sim.CAUSE)
+    where = (f"logic band {int(dut.band.value)}, bank band {plant.physical_band}, vtune {plant.vtune:.3f} V, "
+             f"cause {cause:#04x}")
+    if name == "cal_fail" and cause & STUCK_BAND:
+        checks.figures["stuck_flag_us"] = at
+        checks.rule(at <= 30.0, f"flagged at {at:.2f} us, after 30 us")
+        checks.note(f"flagged: cal_fail at {at:.2f} us, {where}")
+    elif unseen and name == "lock" and plant.physical_band == right:
+        checks.figures["stuck_unseen"] = 1
+        checks.note(f"unseen: bit {bit} of band {right} is {value} already; lock at {at:.2f} us, {where}")
+    else:
+        checks.rule(False, f"missed: {name} at {at:.2f} us, {where}")
+
+
+@case("band bit 0 stuck at 0, typical plant")
+async def stuck_typ_bit0_low(dut, checks):
+    await stuck_typical(dut, checks, 0, 0)
+
+
+@case("band bit 0 stuck at 1, typical plant")
+async def stuck_typ_bit0_high(dut, checks):
+    await stuck_typical(dut, checks, 0, 1)
+
+
+@case("band bit 1 stuck at 0, typical plant")
+async def stuck_typ_bit1_low(dut, checks):
+    await stuck_typical(dut, checks, 1, 0)
+
+
+@case("band bit 1 stuck at 1, typical plant")
+async def stuck_typ_bit1_high(dut, checks):
+    await stuck_typical(dut, checks, 1, 1)
+
+
+@case("band bit 2 stuck at 0, typical plant")
+async def stuck_typ_bit2_low(dut, checks):
+    await stuck_typical(dut, checks, 2, 0)
+
+
+@case("band bit 2 stuck at 1, typical plant")
+async def stuck_typ_bit2_high(dut, checks):
+    await stuck_typical(dut, checks, 2, 1)
 
 
 # The bands are scaled so that the stuck bank's band nearest the target counts 62 or 66 cycles
@@ -471,7 +739,15 @@ async def registers(dut, checks):
     params = typ()
     plant = Plant(params, vtune=params.v_low)
     await start(dut, checks, plant)
-    await Timer(100, "ns")
+
+    # read STATUS from the release of reset through the detector's first clear
+    await RisingEdge(dut.rst_log_n)
+    reads = []
+    while len(reads) < 20:
+        reads.append(await sim.read_register(dut, sim.STATUS))
+    checks.rule(set(reads) == {BUSY}, f"status reads {sorted(set(reads))} over the first 400 ns, 0x80 (busy) expected")
+    checks.note(f"{len(reads)} reads of STATUS over the first 400 ns after reset, all {reads[0]:#04x}")
+
     defaults = {sim.CTRL: 0x00, sim.BAND: 0x33, sim.MON_TOL: 4, sim.OFFSET: 2, sim.MON_LO: 0, sim.MON_HI: 0,
                 sim.LOCK_COUNT: 0, 0x9: 0, 0xF: 0}
     for address, value in defaults.items():
@@ -489,7 +765,7 @@ async def registers(dut, checks):
         await sim.write_register(dut, address, 0xFF)
         read = await sim.read_register(dut, address)
         if address == sim.CAUSE:
-            read &= 0x0F
+            read &= 0x8F
         checks.rule(read == defaults.get(address, 0), f"read-only register {address:#x} took a write ({read:#04x})")
     await sim.write_register(dut, sim.MON_TOL, 4)
     await sim.write_register(dut, sim.OFFSET, 2)

@@ -293,15 +293,34 @@ def summarise(records, expected):
             raise LogicSimError(f"figure {name} is not a number")
         return pick(values) if values else None
 
+    # Every stuck-bit case must be flagged or shown unseen, or the figure is left out.
     stuck = [record for record in records if record["case"].startswith("stuck_")]
-    stuck_times = [record.get("figures", {}).get("stuck_flag_us") for record in stuck]
+    flagged = [record.get("figures", {}).get("stuck_flag_us") for record in stuck]
+    unseen = [record["case"] for record in stuck if record.get("figures", {}).get("stuck_unseen")]
+    accounted = all(time is not None or record["case"] in unseen for time, record in zip(flagged, stuck))
+    flagged = [time for time in flagged if time is not None]
+
+    # the worst ref_lost delay and the stop position that gave it
+    worst_stop = None
+    lost = figure("ref_lost_flag_ns", max)
+    for record in records:
+        figures = record.get("figures", {})
+        if lost is not None and figures.get("ref_lost_flag_ns") == lost:
+            worst_stop = figures.get("ref_lost_worst_stop_ns")
+    if lost is not None and not isinstance(worst_stop, (int, float)):
+        raise LogicSimError("the worst ref_lost delay has no stop position")
+
     return {
         "failures": sum(not record["passed"] for record in records),
         "cases": len(records),
         "failed": [record["case"] for record in records if not record["passed"]],
         "monitor_error_pct": figure("monitor_error_pct", max),
         "flag_windows": figure("flag_windows", max),
-        "stuck_band_flag_us": max(stuck_times) if stuck and None not in stuck_times else None,
+        "stuck_band_flag_us": max(flagged) if stuck and flagged and accounted else None,
+        "stuck_unseen": unseen,
+        "ref_lost_flag_ns": lost,
+        "ref_lost_worst_stop_ns": worst_stop,
+        "dropout_fail_us": figure("dropout_fail_us", max),
         "x_after_reset": figure("x_after_reset", max),
     }
 

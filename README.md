@@ -59,10 +59,10 @@ and cold-start time come from the phase-domain model on the blocks' measured fig
 | Model against transistors over the settling run | ≤ 20 % | 11.4 % (slow) | `loop` | extracted core | met |
 | Power of the locked loop | ≤ 36 mW at typ | 15.0 mW (typ) | `loop` | extracted core | met |
 | Lost reference flagged | ≤ 160 ns |  | `lostref` |  | not built |
-| Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 18, 0 | `logic` | RTL | met |
+| Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 33, 0 | `logic` | RTL | met |
 | Monitor accuracy and flag | ≤ 0.1 %, 1 window | 0.047 %, 1 window | `logic` | RTL | met |
-| Stuck band flagged | ≤ 30 µs | 27.6 µs | `logic` | RTL | met |
-| Flow violations, setup and hold slack | 0, ≥ 0, ≥ 0 |  | `flow` |  | not built |
+| Stuck band flagged | ≤ 30 µs | 17.60 µs (typical plant) | `logic` | RTL | met |
+| Flow violations, setup and hold slack, worst of slow and fast with 5 % derate | 0, ≥ 0, ≥ 0 | 0, 4.49 ns, 0.10 ns | `flow` | routed logic | met |
 | Window left after a temperature swing (project row) | ≥ 0 mV | 106 mV (slow) | `vco_drift` | extracted core | met |
 | Bias amplifier offset at −40 and 125 °C (project row) | ≤ 5 mV | 1.04 mV (slow) | `bias` | extracted core | met |
 | Bias currents after en and a supply ramp (project row) | ≤ 2 % | 0.0004 % (fast) | `bias` | extracted core | met |
@@ -149,6 +149,7 @@ every failing item on the pending list `signoff/pending`, which CI prints.
 | `make logic` | runs the logic bench (cocotb on Icarus around the phase-domain model) |
 | `make model` | runs the model bench at typ, slow and fast |
 | `make noise-corners` | runs the pn bench and the model's jitter at every corner (CI runs them where a row judges them) |
+| `make flow` | runs the logic through the kit's OpenROAD flow and prints its violations and slack (`doc/notes/logic-flow.md`) |
 | `make pn-checks` | runs the pn bench at typ and slow with its checks of c0 (a steady current, and kicks in opposition), which CI leaves out |
 | `make crossings` | runs the bias, vco, div and pump benches at the crossing corners and writes `doc/crossings.md` |
 | `make freqstep` | runs the transistor loop on a frequency step from the window's bottom end at slow against the models, outside CI (`doc/notes/loop-frequency-step.md`) |
@@ -161,7 +162,7 @@ every failing item on the pending list `signoff/pending`, which CI prints.
 
 `make` and `make test` install the Python packages they import (`requirements.txt`: numpy, scipy,
 control, matplotlib, pytest, cocotb) with pip in one shared step, `make deps`, the first time.
-`.ci/run` checks for ngspice, Icarus Verilog, Yosys, Magic and `signoff` and calls `make test`.
+`.ci/run` checks for ngspice, Icarus Verilog, Yosys, Magic, OpenROAD with its flow scripts and `signoff`, and calls `make test`.
 
 ## Files
 

@@ -26,13 +26,14 @@ releases its reset on its own second clock edge after `en` rises.
 | band | out | 3 | clk_log | bank code, 3 after reset |
 | hold | out | 1 | both | holds vtune at v_mid and bypasses the tail filter |
 | cp_en | out | 1 | both | enables the charge pump output |
-| lock | out | 1 | both | the loop is locked |
-| lol | out | 1 | both | lock was lost since the last clear (sticky) |
+| lock | out | 1 | both | the loop is locked, low at once while ref_lost is high |
+| lol | out | 1 | both | lock was lost since the last clear (sticky), high at once while ref_lost is high in lock |
 | cal_fail | out | 1 | clk_log | calibration failed |
 | ref_lost | out | 1 | clk_mon | no reference edges seen |
 
 hold, cp_en, lock and lol also depend on ref_lost, which comes from the clk_mon domain because
-clk_log stops with the reference.
+clk_log stops with the reference. The pins therefore carry a lost reference while it lasts, and the
+bus does not (see STATUS bit 3).
 
 ## Start-up sequence
 
@@ -40,7 +41,8 @@ clk_log stops with the reference.
 2. Search the band with hold asserted. For each bit from the MSB, set it, wait 32 cycles and count
    clk_mon over 512 cycles (256 at 6.4 GHz). Keep the bit if the count is at least 256 − OFFSET.
    A higher code lowers the frequency, so the search ends on the highest code whose mid-tune
-   frequency is above the target less OFFSET counts. Each bit takes about 5.5 µs.
+   frequency is above the target less OFFSET counts. Each bit takes about 5.5 µs. Every trial is
+   also checked against the bank, as described under stuck band bits.
 3. Release hold and enable the pump.
 4. Count clk_mon in back-to-back windows of 128 cycles (64 at target) and sample the clk_mon level
    on both clk_log edges. Lock is asserted after two windows in a row that count 64 ± 1 while at
@@ -69,8 +71,10 @@ The loop stays closed and lock is qualified again by the same rule. lol stays se
 cal_fail is asserted and the sequencer stops when, before the first lock:
 
 - lock has not come 10 µs after hold was released,
-- a count handshake has not returned 64 cycles after its window closed (clk_mon missing), or
-- 28 µs have passed since `en` or the last restart.
+- a count handshake has not returned 64 cycles after its window closed (clk_mon missing),
+- 28 µs have passed since `en`, the last restart or the last dropout of the reference,
+- the band search finds a stuck band bit, or
+- the reference drops out for the third time.
 
 The sequencer keeps the band, hold and cp_en that it had. CAUSE tells you which rule fired. Write
 CTRL bit 0 to restart. The timers count clk_log cycles, so they stand still while the reference
@@ -94,8 +98,13 @@ reported. While ref_lost is high, hold is asserted and the pump is disabled dire
 low, and lol is set if the loop was locked. The pump must be disabled as well as held, because
 with clk_log stopped the PFD sees only fb edges and keeps DN on.
 
-When the reference returns and ref_lost clears, the sequencer releases hold and qualifies lock
-again. A reference lost during the band search restarts the search when it returns.
+When the reference returns after the first lock and ref_lost clears, the sequencer releases hold
+and qualifies lock again. A reference that drops out before the first lock restarts calibration
+from step 1 when it returns, with every timer cleared, so a short dropout never ends in cal_fail.
+The third such dropout sets cal_fail instead (CAUSE bit 7), so a reference that keeps dropping out
+cannot hold calibration off for ever. A write to CTRL bit 0 clears the dropout count. A dropout
+too short to be flagged (the flag comes 76 to 115 ns after the last edge present, logic bench)
+is not seen.
 
 With clk_mon stopped the clk_mon domain stays in reset and ref_lost stays 1. The clk_log domain
 ignores ref_lost until it has seen it clear once, so the count timeout reports that fault.
@@ -109,8 +118,8 @@ the register at addr one cycle later, and a read has no side effect.
 |---|---|---|---|---|
 | 0x0 | CTRL | read/write | 0x00 | bit 0 restart (write 1, reads 0), bit 1 band override, bit 2 open loop |
 | 0x1 | BAND | read/write | 0x33 | bits 2:0 override band, bits 6:4 band in use (read only) |
-| 0x2 | STATUS | read, bit 1 write 1 to clear | 0x00 | see below |
-| 0x3 | CAUSE | read only | 0x00 | bit 0 no lock 10 µs after hold release, bit 1 count handshake timeout, bit 2 28 µs since en, bits 6:4 sequencer state |
+| 0x2 | STATUS | read, bits 1 and 3 write 1 to clear | 0x80 | see below |
+| 0x3 | CAUSE | read only | 0x00 | see below |
 | 0x4 | MON_LO | read only | 0x00 | monitor reading bits 7:0 |
 | 0x5 | MON_HI | read only | 0x00 | bits 4:0 monitor reading bits 12:8, bits 7:5 reading sequence |
 | 0x6 | MON_TOL | read/write | 0x04 | monitor tolerance in counts |
@@ -123,14 +132,26 @@ the register at addr one cycle later, and a read has no side effect.
 | 0 | lock | the loop is locked |
 | 1 | lol | lock was lost since the last clear |
 | 2 | cal_fail | calibration failed (see CAUSE) |
-| 3 | ref_lost | no reference, synchronised to clk_log |
+| 3 | ref_dropped | the reference was lost since the last clear (sticky) |
 | 4 | clk_missing | a count handshake timed out since en or restart |
 | 5 | mon_flag | the last monitor window was out of tolerance |
 | 6 | mon_valid | at least one monitor window has finished |
 | 7 | busy | calibration is in progress |
 
-The sequencer states in CAUSE are 0 wait, 1 search, 2 loop closed, 3 waiting for the reference
-and 4 failed.
+STATUS reads 0x80 from the release of reset, because calibration is in progress from `en`. Bits 0,
+1 and 3 take ref_lost through a two-flop synchroniser in clk_log. clk_log stops with the reference,
+so the bus cannot show a loss while it lasts. Bit 3 is set when the reference returns after a loss
+and stays set until you write 1 to it. A reference missing at power-up does not set it, because it
+was never seen. Write 0x08 to STATUS to clear bit 3 alone, 0x02 to clear lol alone.
+
+| CAUSE bit | meaning |
+|---|---|
+| 0 | no lock 10 µs after hold was released |
+| 1 | a count handshake timed out |
+| 2 | 28 µs since en, restart or the last dropout |
+| 3 | stuck band bit found by the search |
+| 6:4 | sequencer state: 0 wait, 1 search, 2 loop closed, 3 waiting for the reference, 4 failed |
+| 7 | the reference dropped out for the third time before the first lock |
 
 With band override set, the band pins show the override band at once, and a restart skips the
 search and releases hold after the 1.0 µs wait. Set the override band before you restart. Open
@@ -139,11 +160,20 @@ running, which lets you read the free-running frequency of a band.
 
 ## Stuck band bits
 
-A stuck band bit is flagged only when the band it leaves the VCO in cannot reach 6.4 GHz. The
-search still runs, lock does not come, and cal_fail follows 10 µs after hold is released (27.6 µs
-after `en` in the logic bench, model). On the typical plant every single stuck bit still locks,
-on a bank band one to three steps from the right one. The fault then shows only as a lock point
-far from mid-tune (see `doc/notes/logic-stuck-band-reach.md`).
+The search knows the count that each trial should give. One band step is about 1.2 % of the
+frequency, 3 counts of 256. A kept bit leaves the next trial one step of the new bit slower, and a
+cleared bit leaves it one step faster. A trial whose count moves the expected way by less than half
+of the step of its bit (1.5 counts for bit 0, 3 for bit 1) ends the search with cal_fail and CAUSE
+bit 3. The trial of bit 2 comes first and is only compared with later trials. When the search
+ends, the count of the chosen band must also be within 5 counts (2 %, the fine range either side of
+v_mid) of 256. A count above that ends the search the same way. A bank so slow that even band 0 is
+cleared is never counted on band 0 and ends in the no-lock rule.
+
+A stuck bit whose value equals the bit of the right band changes nothing at that temperature and
+cannot be seen by the search. On the typical plant (band 3 right) the search flags four of the six
+single stuck bits by 17.6 µs after `en`, and bit 1 stuck at 1 and bit 2 stuck at 0 lock on band 3
+unseen (logic bench, model). A count is exact only to one, so a band step below 2 counts (0.78 %)
+can be taken for a stuck bit 0. The smallest step of the bank is 0.92 % (vco bench, fast corner).
 
 ## Verification
 
@@ -152,16 +182,20 @@ RTL in Icarus through cocotb on the behavioural plant of `model/kahti/plant.py` 
 parameters, and synthesises it with Yosys. Its cases cover cold starts at mid-band and at a band
 boundary with every ÷4 power-up phase, a calibration that cannot succeed, a dead clk_mon, a
 reference missing at power-up, lost in lock and returning, monitor accuracy and flagging, a 0.15 %
-drift and a 1.5 % band step after lock, a stuck band bit at each value, the registers, band
-override and a reset test.
+drift and a 1.5 % band step after lock, each band bit stuck at each value on the typical plant and
+bit 2 on plants scaled so that no band can lock, reference dropouts before and after the first lock,
+the sticky lost-reference bit, the registers from reset, band override and a reset test.
 
 | figure | result | limit |
 |---|---|---|
-| failed cases | 0 of 18 | 0 |
+| failed cases | 0 of 33 | 0 |
 | monitor error, share of the reference | 0.047 % | 0.1 % |
 | whole monitor windows to flag a 0.5 % error | 1 | 1 |
-| stuck band bit flagged after en | 27.6 µs | 30 µs |
+| stuck band bit flagged after en, worst flagged case | 17.6 µs | 30 µs |
 | unknown outputs after reset | 0 | 0 |
-| lost reference flagged after the first missing edge | 103 ns | 160 ns (transistor bench) |
+| lost reference flagged after the last edge present, worst of 16 stops at two lock points | 114.9 ns | 160 ns (transistor bench) |
+| stop position of that worst case, after the edge that raises activity | 0 ns | |
+| cal_fail after a dropout every 10 µs | 31.03 µs | |
+| handshake timeout after the window closes | 64 cycles | 64 cycles |
 | inferred latches, Yosys | 0 | 0 |
-| cells, Yosys generic synthesis | 1369 | |
+| cells, Yosys generic synthesis | 1539 | |

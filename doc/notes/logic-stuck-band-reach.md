@@ -28,3 +28,11 @@ typical plant, band 0 or band 7 needed). cal_fail came
 27.6 µs after en in both. A fault that still locks leaves vtune far from mid-tune. With bit 1
 stuck at 0, vtune sits at 0.29 V, outside the 0.3 V window edge, so the temperature drift that
 the vco_drift bench allows for is no longer covered.
+
+## Later fix in the logic
+
+The search now checks each trial's count against the step that its bit should give and the
+chosen band's count against the fine range's reach from v_mid, and flags a failure with cal_fail
+and a stuck-band cause (`logic-repairs.md`). On the typical plant four of the six stuck cases are
+flagged, the worst at 17.60 µs, and the two whose stuck value equals band 3's bit are listed as
+unseen.
