@@ -61,6 +61,9 @@ slow and fast (the one settling run 1065, 966 and 1044 s of them), the model ben
 405 s without the jitter's 515 s at typ, and the pn bench's 503 and 502 s at typ and slow.
 
 The budget is met by 0.1 CPU-minute, which is within the spread between runs on this machine.
+The next clean-clone run, which added the logic's OpenROAD flow bench (249 s wall, 355 s of CPU)
+and the repaired logic, took 45.1 minutes and 198.1 CPU-minutes (196.7 user, 1.4 system), with the
+same loop and model figures.
 The lost-reference bench, which is not built yet, will need room of its own.
 
 ## Not done
