@@ -155,11 +155,13 @@ def main():
     # check the slack at each corner
     for corner in CORNERS:
         log(f"{corner}: setup slack {slack['setup', corner]:.3f} ns, hold slack {slack['hold', corner]:.3f} ns")
+    worst_setup = min(slack["setup", corner] for corner in CORNERS)
+    worst_hold = min(slack["hold", corner] for corner in CORNERS)
     flow_setup = number(final, "finish__timing__setup__ws", "6_report.json")
-    if abs(flow_setup - min(slack["setup", corner] for corner in CORNERS)) > 1e-3:
+    if abs(flow_setup - worst_setup) > 1e-3:
         raise FlowError(f"6_report.json gives setup slack {flow_setup}, 6_figures.rpt disagrees")
     flow_hold = number(final, "finish__timing__hold__ws", "6_report.json")
-    if abs(flow_hold - min(slack["hold", corner] for corner in CORNERS)) > 1e-3:
+    if abs(flow_hold - worst_hold) > 1e-3:
         raise FlowError(f"6_report.json gives hold slack {flow_hold}, 6_figures.rpt disagrees")
 
     # print the figures
@@ -168,8 +170,8 @@ def main():
     cpu = usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime
     log(f"{time.time() - start:.0f} s, {cpu:.0f} s of CPU")
     print(f"violations = {sum(parts.values())}")
-    print(f"setup_slack_ns = {min(slack['setup', corner] for corner in CORNERS):.4f}")
-    print(f"hold_slack_ns = {min(slack['hold', corner] for corner in CORNERS):.4f}")
+    print(f"setup_slack_ns = {worst_setup:.4f}")
+    print(f"hold_slack_ns = {worst_hold:.4f}")
     for name, value in parts.items():
         print(f"{name} = {value}")
     for corner in CORNERS:

@@ -167,6 +167,10 @@ class Bench:
             f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
             f"wrdata {data} " + " ".join(vectors),
         ])
+        return self.read_run(name, data, vectors)
+
+    def read_run(self, name, data, vectors):
+        """Waves of a transient's wrdata file, with the run's points beside its CPU time."""
         waves = read_wrdata(data, list(vectors))
         points = next(iter(waves.values()))[0].size
         self.steps[name] = (points, self.steps[name])
@@ -599,12 +603,7 @@ class Bench:
         body = self.stimulus(band, vtune, slow, aligned=True)
         text = self.ngspice("settle", [*body, ".option method=trap"], control)
         placed = self.values(text, "placed")
-        waves = read_wrdata(data, list(vectors))
-        points = next(iter(waves.values()))[0].size
-        self.steps["settle"] = (points, self.steps["settle"])
-        log(f"settle: {self.steps['settle'][1]:.0f} s for {points} points, "
-            f"{1e3 * self.steps['settle'][1] / points:.2f} ms a step")
-        return waves, placed
+        return self.read_run("settle", data, vectors), placed
 
     def hold_tau(self):
         """Time constant of C1's voltage towards v_mid with hold asserted, from the window's low end."""
