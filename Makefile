@@ -7,11 +7,14 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/kahti.sim
+# signoff prints nothing until a bench ends, so each sim target follows the bench's log as it grows
+FOLLOW := bash tools/follow_bench.sh
+sim_log = $(SIM).$(1)/spec/$(1)/$(2)/command.log
 export PYTHONPATH := $(CURDIR)/model
 # one BLAS thread a process, because the benches already run one process a core
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all deps loop tuning noise plots logic model noise-corners pn-checks flow crossings freqstep test unit signoff behavioural layout extracted layout-check layout-plot clean
+.PHONY: all deps loop tuning noise plots logic model noise-corners pn-checks flow lostref crossings freqstep test unit signoff behavioural layout extracted layout-check layout-plot clean
 
 all: loop
 
@@ -24,17 +27,18 @@ $(DEPS): requirements.txt
 
 # simulate the loop at typical and plot the lock transient
 loop: $(DEPS)
-	$(SIGNOFF) sim signoff/kahti.toml loop --corner typ
+	$(FOLLOW) $(call sim_log,loop,typ) $(SIGNOFF) sim signoff/kahti.toml loop --corner typ
 	$(PYTHON) doc/plots.py lock $(SIM).loop/spec/loop/typ doc/lock_transient.png
 
 # simulate the bands at typical and plot the tuning curves
+# The vco deck logs no progress of its own, so the list of points that it has finished is followed.
 tuning: $(DEPS)
-	$(SIGNOFF) sim signoff/kahti.toml vco --corner typ
+	$(FOLLOW) $(SIM).vco/spec/vco/typ/vco_points.txt $(SIGNOFF) sim signoff/kahti.toml vco --corner typ
 	$(PYTHON) doc/plots.py tuning $(SIM).vco/spec/vco/typ doc/tuning_curves.png
 
 # simulate the model at typical and plot its phase noise by source (estimated)
 noise: $(DEPS)
-	$(SIGNOFF) sim signoff/kahti.toml model --corner typ
+	$(FOLLOW) $(call sim_log,model,typ) $(SIGNOFF) sim signoff/kahti.toml model --corner typ
 	$(PYTHON) doc/plots.py noise $(SIM).model/spec/model/typ doc/phase_noise.png
 
 plots: loop tuning noise
@@ -66,27 +70,35 @@ layout-plot: layout
 
 # the logic bench alone (cocotb on Icarus around the phase-domain model)
 logic: $(DEPS)
-	$(SIGNOFF) sim signoff/kahti.toml logic
+	$(FOLLOW) $(call sim_log,logic,typ) $(SIGNOFF) sim signoff/kahti.toml logic
 
 # the logic through the kit's OpenROAD flow (about 4 minutes on two cores, run folder build/flow)
 flow: $(DEPS)
-	$(SIGNOFF) sim signoff/kahti.toml flow
+	$(FOLLOW) $(call sim_log,flow,typ) $(SIGNOFF) sim signoff/kahti.toml flow
+
+# the transistor loop started in lock with the reference stopped, at typical
+lostref: $(DEPS)
+	$(FOLLOW) $(call sim_log,lostref,typ) $(SIGNOFF) sim signoff/kahti.toml lostref --corner typ
 
 # the model bench at every corner
 model: $(DEPS)
-	for corner in typ slow fast; do $(SIGNOFF) sim signoff/kahti.toml model --corner $$corner || exit 1; done
+	for corner in typ slow fast; do \
+	  $(FOLLOW) $(call sim_log,model,$$corner) $(SIGNOFF) sim signoff/kahti.toml model --corner $$corner || exit 1; \
+	done
 
 # the noise parts that CI runs only where a row judges them: pn and the model's jitter at every corner
 noise-corners: $(DEPS)
 	for corner in typ slow fast; do \
-	  KAHTI_NOISE_CORNERS=all $(SIGNOFF) sim signoff/kahti.toml pn --corner $$corner || exit 1; \
-	  KAHTI_NOISE_CORNERS=all $(SIGNOFF) sim signoff/kahti.toml model --corner $$corner || exit 1; \
+	  KAHTI_NOISE_CORNERS=all $(FOLLOW) $(call sim_log,pn,$$corner) $(SIGNOFF) sim signoff/kahti.toml pn --corner $$corner || exit 1; \
+	  KAHTI_NOISE_CORNERS=all $(FOLLOW) $(call sim_log,model,$$corner) $(SIGNOFF) sim signoff/kahti.toml model --corner $$corner || exit 1; \
 	done
 
 # the pn bench with its checks of c0 (a steady current after the kicks, and kicks into outp and
 # outn in opposition) at the corners where a pn row is judged, outside CI
 pn-checks: $(DEPS)
-	for corner in typ slow; do KAHTI_PN_CHECKS=1 $(SIGNOFF) sim signoff/kahti.toml pn --corner $$corner || exit 1; done
+	for corner in typ slow; do \
+	  KAHTI_PN_CHECKS=1 $(FOLLOW) $(call sim_log,pn,$$corner) $(SIGNOFF) sim signoff/kahti.toml pn --corner $$corner || exit 1; \
+	done
 
 # each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
 crossings: $(DEPS) extracted
@@ -96,7 +108,7 @@ crossings: $(DEPS) extracted
 # large-signal and linear models, outside CI (about an hour on two cores, on build/merged)
 # signoff's summary line shortens a long list of figures, so the bench's own lines are printed after it.
 freqstep: $(DEPS)
-	$(SIGNOFF) sim steps/kahti_steps.toml freqstep --corner slow --out build/freqstep
+	$(FOLLOW) build/freqstep/spec/freqstep/slow/command.log $(SIGNOFF) sim steps/kahti_steps.toml freqstep --corner slow --out build/freqstep
 	@grep -E '^[a-z0-9_]+ = ' build/freqstep/spec/freqstep/slow/command.log
 
 # what CI runs

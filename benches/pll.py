@@ -149,12 +149,12 @@ class Bench:
         self.steps = {}
 
     # simulator
-    def ngspice(self, name, body, control):
+    def ngspice(self, name, body, control, accepted=None):
         """Run deck NAME on one thread and return its log."""
         log(f"running {name}")
         try:
             text, cpu = spice.run(self.folder, name, f"KAHTI {self.kind} bench", (self.header, self.netlist, ROOT / "ip" / "pll.sp"),
-                                  body, ["set wr_singlescale", *control])
+                                  body, ["set wr_singlescale", *control], accepted)
         except spice.SpiceError as error:
             raise BenchError(str(error)) from None
         self.cpu += cpu
@@ -453,26 +453,31 @@ class Bench:
         return v_settled, f_settled, q_settled, share, tau, means
 
     # whole loop
-    def stimulus(self, band, vtune, slow, cp_en_at=None, ref_delay=0.0, aligned=False):
+    def stimulus(self, band, vtune, slow, cp_en_at=None, ref_delay=0.0, aligned=False, controls=None):
         """Supplies, logic levels, reference and loads around the pll top.
 
         With `aligned`, cp_en is a pulse that stays low until the control block sets its delay.
+        `controls` replaces the sources of the band, hold and cp_en pins.
         """
         vdd = self.vdd
         bits = [(band >> bit) & 1 for bit in range(3)]
         cp_en = "0" if cp_en_at is None else f"pwl(0 0 {cp_en_at:.6e} 0 {cp_en_at + 50e-12:.6e} {vdd})"
         if aligned:
             cp_en = f"pulse(0 {vdd} 1 50p 50p 1 2)"
+        if controls is None:
+            controls = [
+                *[f"vband{bit} band{bit}_src 0 {vdd * value}\nrband{bit} band{bit}_src band{bit} 200" for bit, value in enumerate(bits)],
+                "vhold hold_src 0 0",
+                "rhold hold_src hold 200",
+                f"vcp_en cp_en_src 0 {cp_en}",
+                "rcp_en cp_en_src cp_en 200",
+            ]
         half = T_REF / 2 - 50e-12
         lines = [
             f"vdd vdd 0 {vdd}",
             f"ven en_src 0 {vdd}",
             "ren en_src en 200",
-            *[f"vband{bit} band{bit}_src 0 {vdd * value}\nrband{bit} band{bit}_src band{bit} 200" for bit, value in enumerate(bits)],
-            "vhold hold_src 0 0",
-            "rhold hold_src hold 200",
-            f"vcp_en cp_en_src 0 {cp_en}",
-            "rcp_en cp_en_src cp_en 200",
+            *controls,
             f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6e} 50p 50p {half:.6e} {T_REF:.6e})",
             "rref ref_src ref_in 50",
             "xdut ref_in en band0 band1 band2 hold cp_en clk_log clk_mon outp outn vdd 0 pll",
@@ -564,15 +569,35 @@ class Bench:
         of the move, so the reference has one long phase and no step. Returns the waves and the
         moments placed.
         """
-        vdd, half = self.vdd, T_REF / 2 - 50e-12
         longest = LEAD_IN + 4 * T_REF + SETTLE
         data = self.folder / "settle.txt"
         control = [
-            f"stop when time > {FB_FIRST:.6e}",
+            *self.place_reference(FB_FIRST, LEAD_IN, longest, PRESET_ERROR, "vcp_en"),
+            f"let t_end = cp_en_at + {SETTLE:.6e}",
+            "stop when time > $&t_end",
+            "resume",
+            f"wrdata {data} " + " ".join(vectors),
+        ]
+        body = self.stimulus(band, vtune, slow, aligned=True)
+        text = self.ngspice("settle", [*body, ".option method=trap"], control)
+        placed = self.values(text, "placed")
+        return self.read_run("settle", data, vectors), placed
+
+    def place_reference(self, fb_first, lead_in, longest, error, enable):
+        """Control lines that start the run and place the PFD's reference edge `error` ahead of fb.
+
+        The run stops at fb_first and lead_in to read fb's last edge before each, and so its
+        period, and the phase of the PFD's reference edge against the source's delay. It then
+        stops once the source has been low for 50 ps and moves the source's delay there; pulse
+        source `enable` rises 1.5 ns after the fb edge, at cp_en_at. The lines leave no stop set.
+        """
+        vdd, half = self.vdd, T_REF / 2 - 50e-12
+        return [
+            f"stop when time > {fb_first:.6e}",
             f"tran {STEP:.4e} {longest:.6e} 0 {STEP:.4e}",
             f"meas tran fb_a when v(xdut.fb)={0.5 * vdd:.4f} rise=last",
             "delete all",
-            f"stop when time > {LEAD_IN:.6e}",
+            f"stop when time > {lead_in:.6e}",
             "resume",
             f"meas tran fb_b when v(xdut.fb)={0.5 * vdd:.4f} rise=last",
             f"meas tran ref_b when v(xdut.ref_pfd)={0.5 * vdd:.4f} rise=last",
@@ -580,10 +605,9 @@ class Bench:
             f"let t_fb = (fb_b - fb_a) / floor((fb_b - fb_a) / {T_REF:.6e} + 0.5)",
             f"let ref_phase = ref_b - floor(ref_b / {T_REF:.6e}) * {T_REF:.6e}",
             f"let t_move = (floor((t_now - {REF_LOW:.4e}) / {T_REF:.6e}) + 1) * {T_REF:.6e} + {REF_LOW:.4e}",
-            f"let fb_next = fb_b + (floor((t_move + {PRESET_ERROR:.4e} + ref_phase + 0.1e-9 - fb_b) / t_fb) + 1) * t_fb",
-            f"let ref_delay = fb_next - {PRESET_ERROR:.4e} - ref_phase",
+            f"let fb_next = fb_b + (floor((t_move + {error:.4e} + ref_phase + 0.1e-9 - fb_b) / t_fb) + 1) * t_fb",
+            f"let ref_delay = fb_next - {error:.4e} - ref_phase",
             "let cp_en_at = fb_next + 1.5e-9",
-            f"let t_end = cp_en_at + {SETTLE:.6e}",
             "echo placed fb_period $&t_fb",
             "echo placed ref_phase $&ref_phase",
             "echo placed move $&t_move",
@@ -594,16 +618,9 @@ class Bench:
             "stop when time > $&t_move",
             "resume",
             f"alter @vref[pulse] = [ 0 {vdd} $&ref_delay 50p 50p {half:.6e} {T_REF:.6e} ]",
-            f"alter @vcp_en[pulse] = [ 0 {vdd} $&cp_en_at 50p 50p 1 2 ]",
+            f"alter @{enable}[pulse] = [ 0 {vdd} $&cp_en_at 50p 50p 1 2 ]",
             "delete all",
-            "stop when time > $&t_end",
-            "resume",
-            f"wrdata {data} " + " ".join(vectors),
         ]
-        body = self.stimulus(band, vtune, slow, aligned=True)
-        text = self.ngspice("settle", [*body, ".option method=trap"], control)
-        placed = self.values(text, "placed")
-        return self.read_run("settle", data, vectors), placed
 
     def hold_tau(self):
         """Time constant of C1's voltage towards v_mid with hold asserted, from the window's low end."""

@@ -323,3 +323,35 @@ def charge_latency(charges, moments):
     if not latency > 0:
         raise WaveformError(f"the charge arrives {latency * 1e12:.0f} ps after the ref edge, before it")
     return latency
+
+
+def flag_delay(ref_edges, flag_edges):
+    """Last reference edge and the time from it to the first flag edge after it."""
+    ref = _edges("ref", ref_edges, 1)
+    flags = _edges("flag", flag_edges, 1)
+    later = flags[flags > ref[-1]]
+    if later.size == 0:
+        raise WaveformError("the flag has no edge after the last reference edge")
+    return float(ref[-1]), float(later[0] - ref[-1])
+
+
+def rate_towards(time, value, target, start, stop):
+    """Slope of a straight line through `value` over [start, stop], positive when it closes on `target`."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if time.shape != value.shape or np.count_nonzero(inside) < 3 or not np.all(np.isfinite(value[inside])):
+        raise WaveformError(f"too few finite samples from {start:.4g} to {stop:.4g} s")
+    slope = np.polyfit(time[inside] - start, value[inside], 1)[0]
+    side = np.sign(target - np.mean(value[inside]))
+    return float(slope * side)
+
+
+def nearest_gap(edges, others):
+    """Smallest distance from any of `edges` to the nearest of `others`."""
+    edges = _edges("edges", edges, 1)
+    others = _edges("others", others, 1)
+    index = np.clip(np.searchsorted(others, edges), 1, others.size - 1) if others.size > 1 else np.zeros(edges.size, int)
+    gaps = np.minimum(np.abs(edges - others[index - 1]), np.abs(edges - others[index])) if others.size > 1 \
+        else np.abs(edges - others[0])
+    return float(np.min(gaps))

@@ -34,7 +34,7 @@ def netlist_text(path):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, title, includes, body, control):
+def run(folder, name, title, includes, body, control, accepted=None):
     """Write deck NAME in FOLDER, run it in batch on one thread and return its log and CPU seconds.
 
     The CPU time is read from the one ngspice process, so runs started from several threads
@@ -55,7 +55,9 @@ def run(folder, name, title, includes, body, control):
     text = path.read_text(errors="replace") + errors.read_text(errors="replace")
     path.write_text(text)
     errors.unlink()
-    if os.waitstatus_to_exitcode(status) != 0 or FAILED.search(text):
+    # a caller may accept lines of a known form, which it reads and judges itself
+    judged = text if accepted is None else re.sub(accepted, "", text)
+    if os.waitstatus_to_exitcode(status) != 0 or FAILED.search(judged):
         raise SpiceError(f"ngspice failed on {name}; see {path}")
     return text, usage.ru_utime + usage.ru_stime
 
