@@ -14,7 +14,7 @@ export PYTHONPATH := $(CURDIR)/model
 # one BLAS thread a process, because the benches already run one process a core
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all deps loop tuning noise plots logic model noise-corners pn-checks flow lostref crossings freqstep test unit signoff behavioural layout extracted layout-check layout-plot clean
+.PHONY: all deps loop tuning noise plots logic model noise-corners pn-checks flow lostref crossings freqstep test unit signoff datasheet behavioural layout extracted layout-check layout-plot clean
 
 all: loop
 
@@ -110,6 +110,10 @@ crossings: $(DEPS) extracted
 freqstep: $(DEPS)
 	$(FOLLOW) build/freqstep/spec/freqstep/slow/command.log $(SIGNOFF) sim steps/kahti_steps.toml freqstep --corner slow --out build/freqstep
 	@grep -E '^[a-z0-9_]+ = ' build/freqstep/spec/freqstep/slow/command.log
+
+# the datasheet's tables from the last whole run of signoff/kahti.toml
+datasheet: $(DEPS)
+	$(PYTHON) doc/datasheet.py build/signoff/kahti
 
 # what CI runs
 test: unit signoff

@@ -21,7 +21,7 @@ LEAD_IN = 24e-9
 # activity is low from the start, and rises within two clk_log cycles
 ARM = 1e-9
 FLAG_LIMIT = 400e-9
-AFTER = 30e-9
+AFTER = 20e-9
 # Icarus cannot step back when ngspice rejects a time step, so its shim reports the time that
 # it ran ahead. An input edge in that span reaches the logic early by at most that time.
 REVERSAL = re.compile(r"(?m)^Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!\s*$")
@@ -144,6 +144,13 @@ def run(bench):
         f"{max(reversals, default=0) * 1e12:.1f} ps")
     placed = bench.values(text, "placed")
     waves = bench.read_run("lostref", data, PRINTED)
+    failures = report(vdd, (bench.v_low, bench.v_high), waves, placed, reversals, band, vtune)
+    log(f"CPU time of the ngspice runs: {bench.cpu:.0f} s")
+    return failures
+
+
+def report(vdd, window, waves, placed, reversals, band, vtune):
+    """Print the figures of one run and return what it got wrong."""
     start, stop, end = placed["cp_en_at"], placed["stop"], placed["flag"] + AFTER
     log(f"pump enabled at {start * 1e9:.3f} ns, activity rose at {stop * 1e9:.3f} ns, "
         f"run ended {(waves[PRINTED[0]][0][-1] - placed['flag']) * 1e9:.1f} ns after ref_lost")
@@ -166,18 +173,24 @@ def run(bench):
     _, errors = lockmeas.phase_errors(locked, fb_edges)
     log_edges = crossings(*waves["v(clk_log)"], half, "both")
     mon_edges = crossings(*waves["v(clk_mon)"], half, "both")
-    gap = lockmeas.nearest_gap(mon_edges[(mon_edges > start + T_REF) & (mon_edges < last)], log_edges)
+    # clk_mon's edges from the placed reference's first cycle to the last clk_log edge
+    log_last = log_edges[log_edges < stop + 1e-9][-1]
+    placed_mon = mon_edges[(mon_edges > placed["move"] + T_REF) & (mon_edges < log_last + T_REF)]
+    gap = lockmeas.nearest_gap(placed_mon, log_edges)
     lock_before = level(waves, "v(lock)", last)
 
     # pins, vtune and the oscillator after the flag
+    # Hold loads v_mid with C1, which was discharged while DN ran, so v_mid sags after the flag
+    # and vtune is judged against v_mid at the same moments, over the run's last half.
     after = flag + 0.5 * AFTER
     lock_after = level(waves, "v(lock)", after)
     lol_after = level(waves, "v(lol)", after)
     cp_en_after = level(waves, "v(cp_en)", after)
     hold_after = level(waves, "v(hold)", after)
-    v_mid = level(waves, "v(xdut.v_mid)", end)
-    vtune_flag, vtune_end = level(waves, "v(xdut.vtune)", flag), level(waves, "v(xdut.vtune)", end)
-    rate = lockmeas.rate_towards(*waves["v(xdut.vtune)"], v_mid, after, end)
+    v_mid_before = level(waves, "v(xdut.v_mid)", last)
+    vtune_flag = level(waves, "v(xdut.vtune)", flag)
+    vtune_after = lockmeas.window_mean(*waves["v(xdut.vtune)"], after, end)
+    v_mid_after = lockmeas.window_mean(*waves["v(xdut.v_mid)"], after, end)
     vco = crossings(*waves["v(xdut.vco_p,xdut.vco_n)"], 0.0, "rise")
     near_flag = vco[(vco > flag - 10e-9) & (vco <= flag)]
     if near_flag.size < 10:
@@ -185,7 +198,8 @@ def run(bench):
     f_flag = (near_flag.size - 1) / (near_flag[-1] - near_flag[0])
     log(f"last reference edge at {last * 1e9:.3f} ns, ref_lost at {flag * 1e9:.3f} ns; after it lock "
         f"{lock_after:.2f} V, lol {lol_after:.2f} V, cp_en {cp_en_after:.2f} V, hold {hold_after:.2f} V; vtune "
-        f"{vtune_flag:.3f} V at the flag and {vtune_end:.3f} V at the end, v_mid {v_mid:.3f} V")
+        f"{vtune_flag:.3f} V at the flag and {vtune_after:.3f} V after it, v_mid {v_mid_before:.3f} V before and "
+        f"{v_mid_after:.3f} V after")
 
     figure("flag_ns", delay * 1e9)
     print(f"worst_stop_ns = {WORST_STOP_NS}")
@@ -201,12 +215,12 @@ def run(bench):
     figure("cp_en_after_v", cp_en_after)
     figure("hold_after_v", hold_after)
     figure("vtune_flag_v", vtune_flag)
-    figure("vtune_end_v", vtune_end)
-    figure("v_mid_v", v_mid)
-    figure("vtune_to_mid_mv_per_us", rate * 1e-3)
+    figure("vtune_after_v", vtune_after)
+    figure("v_mid_after_v", v_mid_after)
+    figure("vtune_from_mid_mv", 1e3 * (vtune_after - v_mid_after))
+    figure("v_mid_sag_mv", 1e3 * (v_mid_before - v_mid_after))
     print(f"logic_ahead_count = {len(reversals)}")
     figure("logic_ahead_ps", max(reversals, default=0.0) * 1e12)
-    log(f"CPU time of the ngspice runs: {bench.cpu:.0f} s")
 
     # the flag must take the loop off the reference and park vtune
     failures = []
@@ -216,8 +230,8 @@ def run(bench):
         failures.append("lock did not drop or lol did not rise with ref_lost")
     if cp_en_after > half or hold_after < half:
         failures.append("the pump stayed enabled or hold stayed low with ref_lost")
-    if rate <= 0:
-        failures.append("vtune moves away from v_mid after the flag")
+    if not window[0] <= vtune_after <= window[1]:
+        failures.append(f"vtune is at {vtune_after:.3f} V after the flag, outside the tuning window")
     return failures
 
 

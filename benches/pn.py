@@ -62,7 +62,7 @@ class Measurement:
 
 
 class Bench:
-    def __init__(self, folder=None, header=None, netlist=None, vdd=None, corner=None):
+    def __init__(self, folder=None, header=None, netlist=None, vdd=None, corner=None, steps_per_cycle=STEPS_PER_CYCLE):
         try:
             self.folder = Path(folder if folder is not None else os.environ["SIGNOFF_DIR"])
             self.header = header if header is not None else os.environ["SIGNOFF_HEADER"]
@@ -76,7 +76,7 @@ class Bench:
             raise SystemExit("pn: the netlist holds no vco_core")
         if "lpf" not in self.cells:
             raise SystemExit("pn: the netlist holds no lpf, which feeds vtune")
-        self.step = 1 / F_NOMINAL / STEPS_PER_CYCLE
+        self.step = 1 / F_NOMINAL / steps_per_cycle
         self.cpu = 0.0
 
     def circuit(self):

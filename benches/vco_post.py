@@ -11,6 +11,8 @@ from kahti import lockmeas, tuning, waves
 TARGET = 6.4e9
 SETTLED = 4e-9
 BANDS = 8
+CURVE_POINTS = 7
+EDGE_POINTS = 3
 NAMES = ["outp", "outn", "serp", "sern", "icore", "ibuf", "vtune"]
 
 
@@ -44,8 +46,8 @@ def main():
     ripples, shifts = [], []
     for band in range(BANDS):
         points = rows[rows[:, 0] == band]
-        if len(points) < 7:
-            raise tuning.TuningError(f"band {band} has {len(points)} points, not 7")
+        if len(points) not in (EDGE_POINTS, CURVE_POINTS):
+            raise tuning.TuningError(f"band {band} has {len(points)} points, not {EDGE_POINTS} or {CURVE_POINTS}")
         points = points[np.argsort(points[:, 2])]
         frequencies, band_ripples = [], []
         for _, index, vtune in points:
@@ -83,6 +85,12 @@ def main():
     figure("buffer_ma", 1e3 * np.mean(buffer_current))
     figure("core_mw", 1e3 * supply * np.mean(core_current))
     figure("buffer_mw", 1e3 * supply * np.mean(buffer_current))
+
+    # The edges run holds the window's ends and middle alone, too few for slopes.
+    if any(vtune.size < CURVE_POINTS for vtune, _ in curves):
+        print("vco_post: the window's ends and middle alone, so the fine range, residual, K_vco and preset "
+              "figures are not computed", flush=True)
+        return
 
     # fine range of each band and the residual of the band search
     middles = np.array([tuning.frequency_at(v, f, v_mid) for v, f in curves])

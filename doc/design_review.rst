@@ -56,8 +56,10 @@ Findings of the first review
        175 ns with the VCO 3 % slow.
      - serious
      - The detector runs on both clk_mon edges and flags after 6 ticks without an edge.
-     - Logic bench case ``reference_lost`` (flag time checked against 160 ns). The ``lostref``
-       bench on transistors is not built yet (pending).
+     - Logic bench case ``reference_lost`` (flag time checked against 160 ns). ``lostref`` bench
+       on the transistor loop with the extracted core: 105.8 / 106.0 / 105.4 ns at typ / slow /
+       fast from the last reference edge at the stop that raises activity, with the VCO 2.7 to
+       3.1 % slow at the flag (``doc/notes/loop-lost-reference.md``).
    * - 5
      - Within one band the VCO is at most about 2.7 % off, under two counts of a 64-count
        window, so a ±2-count test never drops lock when vtune rails.
@@ -82,8 +84,9 @@ Findings of the first review
      - ref_lost drops lock, sets lol and asserts hold from the clk_mon domain, which parks
        vtune at v_mid.
      - Logic bench cases ``reference_lost`` (lock drops, hold asserted) and
-       ``reference_back`` (lock qualified again). The ``lostref`` bench, which is to print lock
-       and vtune after the flag on transistors, is not built yet (pending).
+       ``reference_back`` (lock qualified again). ``lostref`` bench on transistors at typ, slow
+       and fast: lock low, lol high, cp_en low and hold high 15 ns after the flag, and vtune,
+       which DN had taken to 0.03 to 0.06 V, within 15 mV of v_mid over the last 15 ns.
    * - 8
      - At 125 °C the coil's Q is 8, so 2.0 mA of tail gives less than the planned 0.9 V
        differential peak.
@@ -211,15 +214,16 @@ Findings of the second round
      - The monitor's ÷4 is clocked from fb's complement (``xmon1`` on ``fbb`` in
        ``ip/pll.sp``), so every clk_mon edge sits 2.5 ns from both clk_log edges.
      - Logic bench cold-start cases with the transistor loop's offsets and the dividers'
-       delays. The ``lostref`` bench, which is to show the edges on transistors, is not built
-       yet (pending).
+       delays. ``lostref`` bench on transistors: the nearest clk_mon edge to a clk_log edge in
+       lock is 2.32 / 2.25 / 2.37 ns at typ / slow / fast.
    * - 17
      - A lost reference left cp_en high and vtune about 0.4 V low.
      - serious
      - ref_lost forces cp_en low as well as asserting hold.
      - Logic bench case ``reference_lost`` checks cp_en low and hold high after the flag. The
        planted fault ``tests/faults/logic_ref_lost_pump.patch`` removes the gating and the
-       bench catches it. The ``lostref`` bench on transistors is not built yet (pending).
+       bench catches it. ``lostref`` bench on transistors: cp_en is low and hold high after the
+       flag at every corner, and the bench fails if vtune ends outside the tuning window.
    * - 18
      - The pump bench stood 400 fF in for the varactors and took K_vco from one slope. The vco
        bench lacked the 12 fF wire on each tank node.
@@ -475,10 +479,65 @@ typical plant, ``doc/notes/logic-repairs.md``).
      - moderate
      - Measured from the last edge present at 16 stop positions 5 ns apart, at the lock point
        and with band 5 forced.
-     - ``reference_lost`` and ``reference_lost_band5``: worst 114.9 ns, at the 0 ns stop.
+     - ``reference_lost`` and ``reference_lost_band5``: worst 114.9 ns, at the 0 ns stop. The
+       ``lostref`` bench stops the transistor loop's reference at that position.
    * - G5
      - STATUS read 0x88 after reset against the documented 0x00, and the handshake timeout fired
        at 65 cycles against 64.
      - minor
      - STATUS reads 0x80 after reset (busy from en) as documented, and the timeout fires at 64.
      - ``registers`` (20 reads in the first 400 ns) and ``clk_mon_dead``.
+
+Findings of the lost-reference bench and the datasheet
+------------------------------------------------------
+
+These were found while the lost reference was run on the transistor loop and the datasheet was
+written. The runs are ``signoff sim signoff/kahti.toml lostref --corner CORNER`` on the extracted
+core (``doc/notes/loop-lost-reference.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A detector state loaded by hand put an 8.7 ns activity pulse between two rising clk_mon
+       edges, and ref_lost rose 2.9 ns after the stop.
+     - serious
+     - The loaded state is the RTL's own in steady state at the same clock phases, for either
+       clk_mon phase.
+     - Icarus runs of the bench's logic at four start times and both clk_mon phases flag
+       102.682 ns after the last clk_log edge, as a run that was never loaded does. ``lostref``
+       at typ, slow and fast: 105.8, 106.0 and 105.4 ns.
+   * - R2
+     - With DN left on until the flag, vtune reaches the low rail within nanoseconds and the
+       oscillator is 2.7 to 3.1 % slow at the flag, which stretches the six ticks by about 3 ns.
+     - minor
+     - None needed: the flag stays 54 ns inside the specification's 160 ns, and hold brings vtune
+       back to v_mid within about 5 ns of the flag.
+     - ``lostref``: ``vco_drop_pct``, ``vtune_flag_v`` and ``vtune_after_v`` at every corner.
+   * - R3
+     - Hold connects v_mid to C1, which DN discharged, so v_mid sags by 30 to 48 mV after the
+       flag and recovers with the hold time constant (about 0.7 µs at typ, model bench).
+     - minor
+     - None taken. vtune follows v_mid within 15 mV, so the oscillator parks about 20 to 30 MHz
+       below its centre until C1 has recharged.
+     - ``lostref``: ``v_mid_sag_mv`` and ``vtune_from_mid_mv`` at every corner.
+   * - R4
+     - Icarus cannot step back when ngspice rejects a time step, and the d_cosim shim reports
+       an error for each such span, which voids a run.
+     - moderate
+     - The bench reads each report, fails above 100 ps and prints the count and the largest,
+       because an input edge in that span reaches the logic at most that much early.
+     - ``lostref``: at most 2 such spans a run, largest 1.7 ps (slow).
+   * - R5
+     - ``make`` printed nothing for about 20 minutes while the loop bench ran.
+     - minor
+     - Each make target that runs a bench follows the bench's ``command.log`` as it is written
+       (``tools/follow_bench.sh``), and the README gives each target's time.
+     - ``make lostref`` and ``make loop`` print the bench's progress lines as they come.
+

@@ -4,7 +4,7 @@ import pytest
 from kahti.lockmeas import (correction_ok, cycle_count, cycle_points, first_move, harmonic_amplitude, largest_gap,
                              lock_error, mean_power, offset_and_residual, phase_errors, pump_reach, settled_levels, stage_delay,
                              zero_charge_lag, charge_latency, lock_point_gain,
-                             window_drift, flag_delay, rate_towards, nearest_gap)
+                             window_drift, flag_delay, nearest_gap)
 from kahti.waves import WaveformError
 
 PERIOD = 5e-9
@@ -286,23 +286,6 @@ def test_flag_delay_fails_without_a_later_flag():
         flag_delay(PERIOD * np.arange(1, 11), [1e-9])
     with pytest.raises(WaveformError):
         flag_delay([], [1e-9])
-
-
-def test_rate_towards_sign_on_both_sides():
-    time = np.linspace(0, 40e-9, 41)
-    below = 0.35 + 1e4 * time
-    assert rate_towards(time, below, 0.6, 10e-9, 40e-9) == pytest.approx(1e4)
-    assert rate_towards(time, below, 0.2, 10e-9, 40e-9) == pytest.approx(-1e4)
-    above = 0.9 - 2e4 * time
-    assert rate_towards(time, above, 0.6, 10e-9, 40e-9) == pytest.approx(2e4)
-
-
-def test_rate_towards_needs_samples():
-    time = np.linspace(0, 40e-9, 41)
-    with pytest.raises(WaveformError):
-        rate_towards(time, np.full(41, np.nan), 0.6, 0, 40e-9)
-    with pytest.raises(WaveformError):
-        rate_towards(time, time, 0.6, 50e-9, 60e-9)
 
 
 def test_nearest_gap_in_both_orders():

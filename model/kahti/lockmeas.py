@@ -335,18 +335,6 @@ def flag_delay(ref_edges, flag_edges):
     return float(ref[-1]), float(later[0] - ref[-1])
 
 
-def rate_towards(time, value, target, start, stop):
-    """Slope of a straight line through `value` over [start, stop], positive when it closes on `target`."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    inside = (time >= start) & (time <= stop)
-    if time.shape != value.shape or np.count_nonzero(inside) < 3 or not np.all(np.isfinite(value[inside])):
-        raise WaveformError(f"too few finite samples from {start:.4g} to {stop:.4g} s")
-    slope = np.polyfit(time[inside] - start, value[inside], 1)[0]
-    side = np.sign(target - np.mean(value[inside]))
-    return float(slope * side)
-
-
 def nearest_gap(edges, others):
     """Smallest distance from any of `edges` to the nearest of `others`."""
     edges = _edges("edges", edges, 1)

@@ -23,6 +23,9 @@ SETTLED = 10e-9
 EDGE_DELAY = 1.5e-9
 NOISE_SWEEP = "dec 5 1e3 20e9"
 PUMP_SWEEP = "dec 20 1e3 20e9"
+# The jitter integrates the oscillator's noise under the loop, which needs less of its ISF than
+# the pn bench's rows do, so its kicks run at half the pn bench's steps a cycle.
+OSCILLATOR_STEPS_PER_CYCLE = 100
 START_LEVEL = 0.1
 KELVIN = 273.15
 WIRES = [("vco_p", "12f"), ("vco_n", "12f"), ("div1_p", "5f"), ("div1_n", "5f"), ("div2_p", "5f"), ("div2_n", "5f"),
@@ -437,7 +440,7 @@ class Bench:
         return pump, tuple(edges)
 
 
-def run_pn(folder, header, netlist, vdd, corner="?"):
+def run_pn(folder, header, netlist, vdd, corner="?", steps_per_cycle=None):
     """The pn bench's ISF and .noise measurement, run quietly into its own folder."""
     spec = importlib.util.spec_from_file_location("pn_bench", ROOT / "benches" / "pn.py")
     module = importlib.util.module_from_spec(spec)
@@ -448,7 +451,8 @@ def run_pn(folder, header, netlist, vdd, corner="?"):
     # The bench stops on a failed run by SystemExit, which a caller that goes on must see as an error.
     # The checks of c0 by a steady current and by differential kicks are the pn bench's own.
     try:
-        found = module.Bench(folder, header, netlist, vdd, corner).measure(checks=False)
+        steps = module.STEPS_PER_CYCLE if steps_per_cycle is None else steps_per_cycle
+        found = module.Bench(folder, header, netlist, vdd, corner, steps).measure(checks=False)
     except SystemExit as stop:
         raise NoiseError(f"the pn measurement failed: {stop}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -465,7 +469,7 @@ def measure(folder, header, netlist, vdd, celsius, oscillator=None, vtune=None, 
     folder = Path(folder)
     vtune = 0.5 * float(vdd) if vtune is None else float(vtune)
     if oscillator is None:
-        oscillator = run_pn(folder / "pn", header, netlist, vdd, corner)
+        oscillator = run_pn(folder / "pn", header, netlist, vdd, corner, OSCILLATOR_STEPS_PER_CYCLE)
     if not oscillator.amplitude > 0:
         raise NoiseError("the oscillator estimate carries no amplitude")
 

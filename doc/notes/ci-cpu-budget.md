@@ -71,3 +71,24 @@ The lost-reference bench, which is not built yet, will need room of its own.
 The jitter estimate has no bench of its own. The locked row `jitter_rms` reads `model.jitter_ps`,
 so the estimate has to be printed by the model bench, and the margin fault, which reruns the model
 bench, runs it again at typ.
+
+## The lost-reference bench
+
+The `lostref` bench adds the whole loop deck at every corner, about 57 k steps of the deck after
+the band and tune staircases (1105 s of ngspice CPU at typ on a machine running six other
+simulations, against 139 s for the band staircase that took 61 s in the CI run above). Two
+changes were made to leave it room, each checked against the run before it:
+
+1. The drawn core's configuration (`signoff/kahti_vco.toml`) runs the vco deck at the window's
+   ends and middle alone (`benches/vco_edges.py`), which are the points its three rows read. Each
+   point is a run of its own from the operating point, so they are the same three of the seven
+   that `signoff/kahti.toml` runs: at typ both gave fmin 5.9853 GHz, fmax 6.8193 GHz and overlap
+   251.06 %, in 161 s of CPU against 343 s. The bank bit-order fault moved with it and is judged
+   by that configuration's `drawn_band_overlap` row.
+2. The model bench's jitter runs the oscillator's kicks at 100 steps a cycle in place of the pn
+   bench's 200 (`OSCILLATOR_STEPS_PER_CYCLE` in `model/kahti/noisebench.py`). At typ the jitter
+   estimate moved from 0.2915 to 0.2926 ps and the VCO's share from 62 to 66 fs, and the
+   oscillator measurement took 406 s of CPU against 856 s (model bench, typ, extracted core,
+   both runs on the same loaded machine). The margin fault reruns that part too.
+
+The `lostref` bench also stops 20 ns after the flag, not 30 ns.
