@@ -539,5 +539,6 @@ core (``doc/notes/loop-lost-reference.md``).
      - minor
      - Each make target that runs a bench follows the bench's ``command.log`` as it is written
        (``tools/follow_bench.sh``), and the README gives each target's time.
-     - ``make lostref`` and ``make loop`` print the bench's progress lines as they come.
+     - ``make logic`` printed the logic bench's case lines as they came. The other targets use the
+       same script and were not run this way.
 

@@ -33,7 +33,7 @@ def test_known_table(tmp_path):
     done, text = generate(tmp_path, "values.csv")
     assert done.returncode == 0
     assert text.startswith("# Sheet\n\nabove\n" + BEGIN) and text.endswith(END + "\nbelow\n")
-    assert "old table" not in text and "values.csv` (case run)" in text
+    assert "old table" not in text and "the `spec/values.csv` and `spec/table.md` of case run" in text
 
     # a max row whose worst is in either order of its temperatures
     assert table_line(text, "offset") == ("| `offset` | Bias amplifier offset (project row) | ≤ 5 | mV | 1.04 | 2.5 | 0.9 "

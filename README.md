@@ -28,14 +28,14 @@ of the loop, fed by the blocks' own measurements.
 
 ## Results
 
-Every figure below comes from the extracted layout of the oscillator core and its bank, with the
-schematic of every other block (the coil is a model). They are the figures of
-`signoff sim signoff/kahti.toml BENCH --corner CORNER` runs of each bench on the present circuits,
-at typ, slow and fast where a row names no single corner, and the clean-clone CI run
-(`signoff run signoff/kahti.toml`) repeats the same decks. The `loop` figures are those of that CI
-run, after the reference was placed within the settling run. Phase noise, jitter, the 1/f³ corner and c0 are estimates from
-the ISF and `.noise`, because ngspice devices are silent in a transient. Margin, bandwidth, jitter
-and cold-start time come from the phase-domain model on the blocks' measured figures.
+The datasheet (`doc/datasheet.md`) gives every row at typ, slow and fast with the run that made
+it, the pins, the registers and the start-up as you see them from outside. The table below is its
+short form. Every figure comes from the extracted layout of the oscillator core and its bank,
+with the schematic of every other block (the coil is a model), in the clean-clone CI run
+(`signoff run signoff/kahti.toml`, through `.ci/run`). Phase noise, jitter, the 1/f³ corner and c0
+are estimates from the ISF and `.noise`, because ngspice devices are silent in a transient.
+Margin, bandwidth, jitter and cold-start time come from the phase-domain model on the blocks'
+measured figures.
 
 | Row | Limit | Worst figure (corner) | Run | Netlist | Status |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ and cold-start time come from the phase-domain model on the blocks' measured fig
 | First correction in the right direction | 1 | 1 (every corner) | `loop` | extracted core | met |
 | Model against transistors over the settling run | ≤ 20 % | 11.4 % (slow) | `loop` | extracted core | met |
 | Power of the locked loop | ≤ 36 mW at typ | 15.0 mW (typ) | `loop` | extracted core | met |
-| Lost reference flagged | ≤ 160 ns |  | `lostref` |  | not built |
+| Lost reference flagged, transistor loop started in lock | ≤ 160 ns | 106.0 ns (slow) | `lostref` | extracted core | met |
 | Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 33, 0 | `logic` | RTL | met |
 | Monitor accuracy and flag | ≤ 0.1 %, 1 window | 0.047 %, 1 window | `logic` | RTL | met |
 | Stuck band flagged | ≤ 30 µs | 17.60 µs (typical plant) | `logic` | RTL | met |
@@ -70,29 +70,6 @@ and cold-start time come from the phase-domain model on the blocks' measured fig
 
 "Extracted core" means the merged extraction of the drawn oscillator core and band bank, with the
 schematic of every other block in the bench.
-
-Other figures of the same run, for review:
-
-| figure | typ | slow | fast |
-|---|---|---|---|
-| band picked by the loop bench's search | 3 | 3 | 2 |
-| K_vco over the reachable lock range (MHz/V, `model`) | 499 to 596 | 533 to 683 | 443 to 545 |
-| margin at lowest / highest K_vco (°, `model`) | 59.8 / 59.2 | 60.0 / 58.2 | 58.3 / 58.7 |
-| worst margin without sampling, latency kept (°, `model`) | 58.8 | 58.1 | 58.3 |
-| crossover range (MHz, `model`) | 3.87 to 4.58 | 3.71 to 4.69 | 3.39 to 4.10 |
-| closed-loop −3 dB bandwidth (MHz, `model`) | 6.4 to 7.7 | 6.2 to 8.1 | 5.5 to 6.7 |
-| pump current, detector gain at lock (µA, `model`) | 252, 414 | 212, 335 | 298, 446 |
-| latency, divider and detector to charge (ps, `model`) | 1333 | 1715 | 1079 |
-| UP and DN at the window's low and high ends (µA, `pump`) | 247, 247 / 245, 252 | 206, 205 / 203, 212 | 293, 294 / 293, 299 |
-| static phase error, nominal (ps, `pump`) | 0.8 | 4.3 | 5.7 |
-| VCO amplitude, differential peak (V, `vco`) | 1.08 | 0.72 | 1.26 |
-| window left after a temperature swing (mV, `vco_drift`) | 255 | 106 | 227 |
-| divider delay, VCO to fb (ps, `loop`) | 619 | 835 | 479 |
-| first phase error of the settling run (ps, `loop`) | 517 | 515 | 521 |
-| mean offset, residual about it (ps, `loop`) | 10.7, 3.7 | 0.0, 4.3 | 22.5, 6.9 |
-| vtune drift over the last 20 cycles (µV, `loop`) | 1721 | 2311 | 6588 |
-| 2f0 ripple on vtune (mV, `loop`) | 64 | 38 | 71 |
-| power of the locked loop (mW, `loop`) | 15.0 | 11.5 | 19.0 |
 
 The filter is second order: R of 4.0 kΩ in series with C1 of 50 pF, and a drawn C2 of 1.0 pF,
 with R3 of 2 kΩ into the varactors. The pump has five units of 50 µA. The detector's gain at lock
@@ -114,15 +91,14 @@ the flicker of the tail mirror and the bias block, which the tail gate's filter 
 (`doc/notes/pn-tail-flicker.md`). The jitter estimate by source is in `doc/phase_noise.png`. The
 crossing corners outside CI are in `doc/crossings.md`.
 
-![Lock transient](doc/lock_transient.png)
+The transistor loop flags a lost reference 105.4 to 106.0 ns after the last reference edge at typ,
+slow and fast (`lostref` bench, from the stop position that the logic bench found worst). Until
+the flag the PFD sees only fb, so DN runs vtune to the low rail and the oscillator falls about 3 %.
+After it the pump is off and hold parks vtune within 15 mV of v_mid
+(`doc/notes/loop-lost-reference.md`).
 
-![Tuning curves](doc/tuning_curves.png)
-
-![Phase noise by source](doc/phase_noise.png)
-
-The plots come from the same runs at typ (`doc/plots.py`, from the `loop`, `vco` and `model` run
-folders), the lock transient from the CI run's `loop` folder. The tuning curves were not redrawn, because the oscillator did not change. The phase
-noise plot is the model's estimate.
+The tuning curves, the lock transient, the phase noise by source and the core's layout are plotted
+in the datasheet (`doc/plots.py`, `doc/layout_png.py`).
 
 The oscillator core and its band bank are drawn by `layout/vco_core.tcl` from the kit's device
 generators. `signoff run signoff/kahti_vco.toml` checks them with DRC and LVS and runs the vco
@@ -133,32 +109,42 @@ of `signoff/kahti.toml` that holds the core simulates it too. Note that a schema
 runs up to about 7 % faster than the same devices drawn finger by finger
 (`doc/notes/vco-layout-finger-model.md`).
 
-![VCO core layout](doc/vco_layout.png)
-
 ## Using it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, and `signoff`, the project's sign-off
 command. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
 every failing item on the pending list `signoff/pending`, which CI prints.
 
-| command | what it does |
-|---|---|
-| `make` | simulates the transistor loop at typical and writes `doc/lock_transient.png` |
-| `make tuning` | simulates the VCO bands at typical and writes `doc/tuning_curves.png` |
-| `make noise` | runs the model bench at typical and writes `doc/phase_noise.png` |
-| `make logic` | runs the logic bench (cocotb on Icarus around the phase-domain model) |
-| `make model` | runs the model bench at typ, slow and fast |
-| `make noise-corners` | runs the pn bench and the model's jitter at every corner (CI runs them where a row judges them) |
-| `make flow` | runs the logic through the kit's OpenROAD flow and prints its violations and slack (`doc/notes/logic-flow.md`) |
-| `make pn-checks` | runs the pn bench at typ and slow with its checks of c0 (a steady current, and kicks in opposition), which CI leaves out |
-| `make crossings` | runs the bias, vco, div and pump benches at the crossing corners and writes `doc/crossings.md` |
-| `make freqstep` | runs the transistor loop on a frequency step from the window's bottom end at slow against the models, outside CI (`doc/notes/loop-frequency-step.md`) |
-| `make layout` | draws `vco_core` and `cap_bank` in Magic into `build/layout/` |
-| `make extracted` | extracts the drawn core with `signoff extract` and merges its fingers into `build/merged/vco_core.spice` |
-| `make layout-check` | runs signoff's DRC, LVS and extraction on the drawn cells alone |
-| `make layout-plot` | writes `doc/vco_layout.png` from the drawn core |
-| `make test` | what CI runs: the Python tests, `make extracted`, then `signoff run` on each configuration in `signoff/` |
-| `make behavioural` | runs the behavioural loop deck that set the first filter and preset values |
+Each make target that runs a bench prints the bench's progress lines as they are written
+(`tools/follow_bench.sh`). The times are wall times on this 8-core machine, taken from runs made
+with other simulations going, so an idle machine is faster.
+
+| command | what it does | time |
+|---|---|---|
+| `make` | simulates the transistor loop at typical and writes `doc/lock_transient.png` | about 20 to 40 min |
+| `make tuning` | simulates the VCO bands at typical and writes `doc/tuning_curves.png` | about 6 min |
+| `make noise` | runs the model bench at typical and writes `doc/phase_noise.png` | about 20 min |
+| `make logic` | runs the logic bench (cocotb on Icarus around the phase-domain model) | about 1.5 min |
+| `make model` | runs the model bench at typ, slow and fast | about 45 min |
+| `make lostref` | runs the transistor loop started in lock with the reference stopped, at typical | about 20 min |
+| `make noise-corners` | runs the pn bench and the model's jitter at every corner (CI runs them where a row judges them) | about 2 h |
+| `make flow` | runs the logic through the kit's OpenROAD flow and prints its violations and slack (`doc/notes/logic-flow.md`) | about 4 min on two cores |
+| `make pn-checks` | runs the pn bench at typ and slow with its checks of c0 (a steady current, and kicks in opposition), which CI leaves out | about 40 min |
+| `make crossings` | runs the bias, vco, div and pump benches at the crossing corners and writes `doc/crossings.md` | about 1.5 h (not timed in this release) |
+| `make freqstep` | runs the transistor loop on a frequency step from the window's bottom end at slow against the models, outside CI (`doc/notes/loop-frequency-step.md`) | about an hour on two cores |
+| `make layout` | draws `vco_core` and `cap_bank` in Magic into `build/layout/` | seconds |
+| `make extracted` | extracts the drawn core with `signoff extract` and merges its fingers into `build/merged/vco_core.spice` | about 15 s |
+| `make layout-check` | runs signoff's DRC, LVS and extraction on the drawn cells alone | a few minutes (not timed in this release) |
+| `make layout-plot` | writes `doc/vco_layout.png` from the drawn core | seconds |
+| `make test` | what CI runs: the Python tests, `make extracted`, then `signoff run` on each configuration in `signoff/` | about 90 min (see below) |
+| `make datasheet` | writes the datasheet's tables from the last `signoff run signoff/kahti.toml` | seconds |
+| `make behavioural` | runs the behavioural loop deck that set the first filter and preset values | seconds |
+
+The clean-clone CI run of this release (`.ci/run` with an empty HOME) took 90.5 minutes of wall
+time and 432 CPU-minutes, with three other ngspice runs going on the same machine for most of it.
+Its bench figures were the same as alone, but each simulation took about twice its CPU time of
+the previous clean-clone run, and the budget of 200 CPU-minutes was not met
+(`doc/notes/ci-cpu-budget.md`).
 
 `make` and `make test` install the Python packages they import (`requirements.txt`: numpy, scipy,
 control, matplotlib, pytest, cocotb) with pip in one shared step, `make deps`, the first time.
@@ -169,11 +155,12 @@ control, matplotlib, pytest, cocotb) with pip in one shared step, `make deps`, t
 | folder | contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, the coil model and the `pll` top level |
-| `benches/` | ngspice decks and the scripts that run them: `vco`, `vco_drift`, `div`, `pn`, `pump`, `bias`, `pll.py` (the `model` and `loop` benches), `logic` |
+| `benches/` | ngspice decks and the scripts that run them: `vco` (`vco_edges.py` for the drawn core's configuration), `vco_drift`, `div`, `pn`, `pump`, `bias`, `pll.py` (the `model` and `loop` benches), `lostref` (with its d_cosim wrapper `lostref_logic.sv`), `logic` |
 | `rtl/` | the SystemVerilog logic, one module a file, top `kahti_logic` |
 | `crossings/` | the crossing corners' configuration and the script that runs them |
 | `model/kahti/` | measurements, the ISF extractor, the phase-domain model, its noise sources and the logic's plant (Python) |
 | `layout/` | the Magic script that draws the oscillator core and its band bank, and the script that merges the extracted fingers |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table, design notes and plots with their generator `doc/plots.py` |
+| `doc/` | the datasheet with its table generator `doc/datasheet.py`, the design review table, design notes and plots with their generator `doc/plots.py` |
+| `tools/` | `follow_bench.sh`, which prints a bench's log while signoff runs it |

@@ -92,3 +92,16 @@ changes were made to leave it room, each checked against the run before it:
    both runs on the same loaded machine). The margin fault reruns that part too.
 
 The `lostref` bench also stops 20 ns after the flag, not 30 ns.
+
+## Result with the lost-reference bench
+
+The clean-clone CI run of commit 4d17615 (`.ci/run` with an empty HOME) ended kahti SIGNOFF PASS
+and kahti_vco SIGNOFF PASS, in 90.5 minutes of wall time and 432.4 CPU-minutes (430.1 user, 2.3
+system). The budget of 200 CPU-minutes was not met. Three other ngspice runs shared the machine
+for most of the run, and every simulation took about twice its CPU time of the run above: the
+loop bench's ngspice runs took 2523, 2447 and 2640 s at typ, slow and fast against 1271, 1167 and
+1252 s, the pn bench's 939 and 964 s against 503 and 502 s, and the lostref bench's 1223 s at typ
+and 1135 s at slow. Its spec check took 3754 s and its faults 1300 s. The bench figures equal those
+of the runs made alone. A run on an idle machine was not made, so what the budget leaves is not
+known. Scaled by the loop bench's ratio, the lostref bench alone costs about 30 CPU-minutes over
+its three corners, against about 12 saved by the two changes above.

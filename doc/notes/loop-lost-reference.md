@@ -19,7 +19,10 @@ adc_bridge's sampling.
 
 ## Results
 
-`signoff sim signoff/kahti.toml lostref --corner CORNER` on the extracted core, one run a corner:
+`signoff sim signoff/kahti.toml lostref --corner CORNER` on the extracted core, one run a corner,
+when the bench still ran 30 ns past the flag and judged vtune over the last 15 ns of them. The bench
+now stops 20 ns past the flag and judges the last 10 ns. The clean-clone CI run of commit 4d17615
+gave the same flag times.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -29,7 +32,7 @@ adc_bridge's sampling.
 | nearest clk_mon edge to a clk_log edge (ns) | 2.32 | 2.25 | 2.37 |
 | oscillator at the flag (GHz), drop | 6.207, 3.0 % | 6.201, 3.1 % | 6.225, 2.7 % |
 | vtune at the flag (V) | 0.050 | 0.059 | 0.029 |
-| vtune, v_mid over the run's last 15 ns (V) | 0.546, 0.558 | 0.524, 0.538 | 0.567, 0.577 |
+| vtune, v_mid over the last 15 ns (V) | 0.546, 0.558 | 0.524, 0.538 | 0.567, 0.577 |
 | v_mid sag after the flag (mV) | 48 | 30 | 48 |
 | lock, lol, cp_en, hold 15 ns after the flag | 0, 1, 0, 1 | 0, 1, 0, 1 | 0, 1, 0, 1 |
 | times the logic ran ahead of ngspice, largest (ps) | 1, 1.5 | 2, 1.7 | 0 |
