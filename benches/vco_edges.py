@@ -2,17 +2,17 @@
 """VCO band edges"""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from kahti.spice import FAILED
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "vco.sp"
 # the window's ends and its middle, which hold each band's lowest, highest and mid-window frequency
 CURVE_LEVELS = "foreach index 0 1 2 3 4 5 6"
 EDGE_LEVELS = "foreach index 0 3 6"
-FAILED = re.compile(r"(?mi)^\s*(error|.*timestep too small|.*simulation\(s\) aborted)")
 
 
 def log(message):

@@ -1,12 +1,13 @@
 """Finger merging of extracted netlists"""
 
-import importlib.util
 import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 import pytest
+
+from conftest import load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "merge_fingers.py"
@@ -15,10 +16,7 @@ CASES = Path(__file__).parent / "cases"
 
 @pytest.fixture(scope="module")
 def fingers():
-    spec = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("layout/merge_fingers.py", "merge_fingers")
 
 
 def run_script(source, target):

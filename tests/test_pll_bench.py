@@ -1,19 +1,13 @@
 """Netlist readers of the loop benches."""
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import load_script
 
 
 @pytest.fixture(scope="module")
 def pll():
-    spec = importlib.util.spec_from_file_location("pll_bench", ROOT / "benches" / "pll.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/pll.py", "pll_bench")
 
 
 NETLIST = """* two cells

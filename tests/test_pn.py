@@ -1,6 +1,5 @@
 """Thermal noise at the offset in the pn bench's estimate"""
 
-import importlib.util
 import math
 from pathlib import Path
 
@@ -8,20 +7,11 @@ import numpy as np
 import pytest
 
 from kahti import isf
+from conftest import load_script
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 PHASES = np.linspace(0, 2 * math.pi, 8, endpoint=False)
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("pn_bench", ROOT / "benches" / "pn.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-pn = load_bench()
+pn = load_script("benches/pn.py", "pn_bench")
 
 
 def series(c0=0.2):

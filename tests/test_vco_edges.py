@@ -1,19 +1,17 @@
 """Edge levels of the vco deck"""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+from conftest import load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
 def edges():
-    spec = importlib.util.spec_from_file_location("vco_edges", ROOT / "benches" / "vco_edges.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/vco_edges.py", "vco_edges")
 
 
 def test_deck_runs_the_ends_and_middle(edges):

@@ -1,23 +1,17 @@
 """Ripple on vtune in the vco bench's post script"""
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from kahti.waves import WaveformError
-
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import load_script
 
 
 @pytest.fixture(scope="module")
 def post():
-    spec = importlib.util.spec_from_file_location("vco_post", ROOT / "benches" / "vco_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/vco_post.py", "vco_post")
 
 
 def test_ripple_at_twice_the_carrier(post):

@@ -440,7 +440,7 @@ class Bench:
         return pump, tuple(edges)
 
 
-def run_pn(folder, header, netlist, vdd, corner="?", steps_per_cycle=None):
+def run_pn(folder, header, netlist, vdd, corner, steps_per_cycle):
     """The pn bench's ISF and .noise measurement, run quietly into its own folder."""
     spec = importlib.util.spec_from_file_location("pn_bench", ROOT / "benches" / "pn.py")
     module = importlib.util.module_from_spec(spec)
@@ -451,8 +451,7 @@ def run_pn(folder, header, netlist, vdd, corner="?", steps_per_cycle=None):
     # The bench stops on a failed run by SystemExit, which a caller that goes on must see as an error.
     # The checks of c0 by a steady current and by differential kicks are the pn bench's own.
     try:
-        steps = module.STEPS_PER_CYCLE if steps_per_cycle is None else steps_per_cycle
-        found = module.Bench(folder, header, netlist, vdd, corner, steps).measure(checks=False)
+        found = module.Bench(folder, header, netlist, vdd, corner, steps_per_cycle).measure(checks=False)
     except SystemExit as stop:
         raise NoiseError(f"the pn measurement failed: {stop}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
