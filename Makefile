@@ -7,6 +7,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/kahti.sim
+# Run four simulations at a time. With eight copies of the loop deck at once each took a third
+# more CPU time than alone, and with four 12 % more, and CI's budget counts CPU time.
+SIGNOFF_CORES ?= 4
 # signoff prints nothing until a bench ends, so each sim target follows the bench's log as it grows
 FOLLOW := bash tools/follow_bench.sh
 sim_log = $(SIM).$(1)/spec/$(1)/$(2)/command.log
@@ -126,7 +129,7 @@ signoff: $(DEPS) extracted
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_CORES) $$config || exit 1; \
 	done
 
 behavioural:

@@ -34,6 +34,15 @@ def netlist_text(path):
     return "\n".join(lines) + "\n"
 
 
+def uses_klu(body, control):
+    """Whether a deck takes KLU as its solver: transients alone.
+
+    KLU factors the whole loop's matrix about 10 % faster than Sparse, and breaks .noise.
+    """
+    commands = [line.split()[0].lower().lstrip(".") for line in [*body, *control] if line.split()]
+    return "tran" in commands and "noise" not in commands
+
+
 def run(folder, name, title, includes, body, control, accepted=None):
     """Write deck NAME in FOLDER, run it in batch on one thread and return its log and CPU seconds.
 
@@ -42,7 +51,8 @@ def run(folder, name, title, includes, body, control, accepted=None):
     """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
-    lines = [f"* {title}, {name}", *[f'.include "{path}"' for path in includes], *body,
+    options = [".options klu"] if uses_klu(body, control) else []
+    lines = [f"* {title}, {name}", *[f'.include "{path}"' for path in includes], *body, *options,
              ".control", "set num_threads=1", *control, ".endc", ".end"]
     deck.write_text("\n".join(lines) + "\n")
     path = folder / f"{name}.log"

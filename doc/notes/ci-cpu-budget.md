@@ -105,3 +105,23 @@ and 1135 s at slow. Its spec check took 3754 s and its faults 1300 s. The bench 
 of the runs made alone. A run on an idle machine was not made, so what the budget leaves is not
 known. Scaled by the loop bench's ratio, the lostref bench alone costs about 30 CPU-minutes over
 its three corners, against about 12 saved by the two changes above.
+
+## Solver and runs at a time
+
+Two changes were made next, both checked on this machine with a 6 ns cut of the model bench's
+`delays` deck (the whole loop, pump off) run by hand.
+
+1. Every transient of the command benches uses KLU in place of Sparse (`spice.uses_klu`). The cut
+   took 24.3 s of CPU against 27.0 s alone, and a 15 ns cut of the band staircase 11.6 s against
+   12.5 s. Decks with `.noise` keep Sparse, which KLU breaks. The loop, model, lostref, pn and pump
+   benches at typ, run with KLU by `signoff sim`, printed every figure as before, to the digits
+   printed, but the loop bench's CPU cost per step (`cost_ms_per_step`, `settle_cpu_min`), which
+   follows the load on the machine.
+2. CI runs four simulations at a time (`signoff run -j 4`, `SIGNOFF_CORES` in the Makefile). The cut
+   took 27.0 s of CPU alone, 29.6 to 31.1 s with four copies at once and 31.3 to 40.9 s (35.8 s on
+   average) with eight. The run is longer in wall time, because it had about eight simulations
+   going at once for most of its spec check.
+
+The same cut took 31.5 s alone 45 minutes later, with one other simulation on the machine, so the
+CPU time of a run moves by about a sixth with the host's load, which no setting of the project
+controls.
