@@ -7,9 +7,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/kahti.sim
-# Run four simulations at a time. With eight copies of the loop deck at once each took a third
-# more CPU time than alone, and with four 12 % more, and CI's budget counts CPU time.
-SIGNOFF_CORES ?= 4
+# Run six simulations at a time. A run's CPU time grows with the number running beside it, and
+# CI's budget counts CPU time, while four at a time made signoff/kahti.toml alone take 95 minutes.
+SIGNOFF_CORES ?= 6
 # signoff prints nothing until a bench ends, so each sim target follows the bench's log as it grows
 FOLLOW := bash tools/follow_bench.sh
 sim_log = $(SIM).$(1)/spec/$(1)/$(2)/command.log

@@ -541,4 +541,24 @@ core (``doc/notes/loop-lost-reference.md``).
        (``tools/follow_bench.sh``), and the README gives each target's time.
      - ``make logic`` printed the logic bench's case lines as they came. The other targets use the
        same script and were not run this way.
+   * - R6
+     - The ISF's DC term c0 stays at 0.077 on the drawn core at typ against the stretch row's
+       0.05. It comes from the common mode: the top of the swing sits above VDD, so a
+       common-mode current changes the amplitude and through it the frequency.
+     - minor
+     - Three changes to the schematic core were measured (``doc/notes/pn-c0-attempts.md``). A
+       weaker PMOS pair with a stronger NMOS pair gives 0.027, but it has not been drawn and it
+       gives up the matched pairs. A tail MIM (0.102) and a stiffer well bias (0.099) do not help.
+       The row stays open.
+     - ``signoff sim`` of a configuration without the drawn cells, ``pn`` at typ for each attempt
+       (schematic core 0.095), and ``vco`` and ``pn`` at slow for the weaker PMOS pair.
+   * - R7
+     - CI took more than its 200 CPU-minutes once the lostref bench was added, and signoff starts
+       the runs in the order of the rows, so the loop bench starts late whatever the bench order.
+     - moderate
+     - The benches' transients use KLU, and CI runs six simulations at a time
+       (``doc/notes/ci-cpu-budget.md``).
+     - A cut of the settling run with the pump on took 42.8 s of CPU with KLU against 55.2 s with
+       Sparse, run side by side. The loop, model, lostref, pn and pump benches printed the same
+       figures with KLU, but for a 0.01 dB move of the spur at slow.
 

@@ -108,20 +108,28 @@ its three corners, against about 12 saved by the two changes above.
 
 ## Solver and runs at a time
 
-Two changes were made next, both checked on this machine with a 6 ns cut of the model bench's
-`delays` deck (the whole loop, pump off) run by hand.
+Two changes were made next, both checked on this machine with cuts of the loop's decks run by
+hand.
 
-1. Every transient of the command benches uses KLU in place of Sparse (`spice.uses_klu`). The cut
-   took 24.3 s of CPU against 27.0 s alone, and a 15 ns cut of the band staircase 11.6 s against
-   12.5 s. Decks with `.noise` keep Sparse, which KLU breaks. The loop, model, lostref, pn and pump
-   benches at typ, run with KLU by `signoff sim`, printed every figure as before, to the digits
-   printed, but the loop bench's CPU cost per step (`cost_ms_per_step`, `settle_cpu_min`), which
-   follows the load on the machine.
-2. CI runs four simulations at a time (`signoff run -j 4`, `SIGNOFF_CORES` in the Makefile). The cut
-   took 27.0 s of CPU alone, 29.6 to 31.1 s with four copies at once and 31.3 to 40.9 s (35.8 s on
-   average) with eight. The run is longer in wall time, because it had about eight simulations
-   going at once for most of its spec check.
+1. Every transient of the command benches uses KLU in place of Sparse (`spice.uses_klu`). An 8 ns
+   cut of the loop bench's settling deck with the pump on took 42.8 s of CPU with KLU against
+   55.2 s with Sparse, the two run side by side, in the same 8859 iterations. A 6 ns cut of the
+   model bench's `delays` deck (pump off) took 24.3 s against 27.0 s, and a 15 ns cut of the band
+   staircase 11.6 s against 12.5 s. Decks with `.noise` keep Sparse, which KLU breaks. The loop,
+   model, lostref, pn and pump benches printed the same figures with KLU at typ (`signoff sim`)
+   and at every corner (a `signoff run --release` of the same commit), to the digits printed,
+   except for the spur at slow (-67.10 against -67.11 dBc) and the loop bench's CPU cost per step.
+2. CI runs six simulations at a time (`signoff run -j 6`, `SIGNOFF_CORES` in the Makefile). The
+   `delays` cut took 27.0 s of CPU alone, 29.6 to 31.1 s with four copies at once and 31.3 to 40.9 s (35.8 s on
+   average) with eight. signoff starts the runs in the
+   order of the rows that read them, the specification's rows first, so the loop and lostref
+   benches start after the vco, pn, pump and model runs. Four at a time made the spec check of
+   `signoff/kahti.toml` alone take 82 minutes and the whole run 104 minutes (a `signoff run
+   --release` of commit ae18e0b with one other simulation beside it), which leaves too little of
+   CI's 120 minutes.
 
-The same cut took 31.5 s alone 45 minutes later, with one other simulation on the machine, so the
-CPU time of a run moves by about a sixth with the host's load, which no setting of the project
-controls.
+The host's own load moves a run's CPU time more than either change. The `delays` cut took 27.0 s
+alone at first, 31.5 s alone 45 minutes later with one other simulation on the machine, and 43.4 s
+alone two and a half hours later on a machine with nothing else running, when six copies at once
+took 34.0 to 44.2 s each. No setting of the project controls this, so a CI run's CPU-minutes are
+stated with the time the `delays` cut took alone just before it.
