@@ -559,6 +559,7 @@ core (``doc/notes/loop-lost-reference.md``).
      - The benches' transients use KLU, and CI runs six simulations at a time
        (``doc/notes/ci-cpu-budget.md``).
      - A cut of the settling run with the pump on took 42.8 s of CPU with KLU against 55.2 s with
-       Sparse, run side by side. The loop, model, lostref, pn and pump benches printed the same
-       figures with KLU, but for a 0.01 dB move of the spur at slow.
+       Sparse, run side by side. The CI run of commit afbfc25 printed the same figures as that of
+       commit 4d17615, but for the spur at slow (−67.10 against −67.11 dBc) and the bias settling
+       error (0.00034 against 0.00033 % at typ).
 

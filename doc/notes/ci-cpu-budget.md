@@ -119,6 +119,8 @@ hand.
    model, lostref, pn and pump benches printed the same figures with KLU at typ (`signoff sim`)
    and at every corner (a `signoff run --release` of the same commit), to the digits printed,
    except for the spur at slow (-67.10 against -67.11 dBc) and the loop bench's CPU cost per step.
+   The clean-clone CI run of commit afbfc25 also moved the bias bench's settling error at typ from
+   0.00033 to 0.00034 %, and left every other figure of the datasheet's table as it was.
 2. CI runs six simulations at a time (`signoff run -j 6`, `SIGNOFF_CORES` in the Makefile). The
    `delays` cut took 27.0 s of CPU alone, 29.6 to 31.1 s with four copies at once and 31.3 to 40.9 s (35.8 s on
    average) with eight. signoff starts the runs in the
