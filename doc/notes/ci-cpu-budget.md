@@ -143,7 +143,7 @@ ended kahti SIGNOFF PASS and kahti_vco SIGNOFF PASS in 84.8 minutes of wall time
 CPU-minutes (398.9 user, 2.4 system). The budget of 200 CPU-minutes was not met. The `delays` cut
 took 43.4 s alone just before the run and 34.6 s just after it, against 27.0 s when KLU was
 measured, and the loop bench's settling runs took 1.9 to 2.2 times the CPU time of the run of
-commit 5d66fc0 with fewer points a second of work to do. Scaled by the cut's 27.0 s, the run comes
+commit 5d66fc0 for the same number of points. Scaled by the cut's 27.0 s, the run comes
 to about 270 CPU-minutes, so the budget would still be missed on a quiet host. The next savings
 must cut work, not contention: the lostref bench repeats the loop bench's band and tune
 staircases (about 20 % of its CPU time), and the margin fault reruns the whole model bench with
