@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/kahti.sim
 # Run six simulations at a time. A run's CPU time grows with the number running beside it, and
-# CI's budget counts CPU time, while four at a time made signoff/kahti.toml alone take 95 minutes.
+# CI's budget counts CPU time, while four at a time made signoff/kahti.toml alone take 104 minutes.
 SIGNOFF_CORES ?= 6
 # signoff prints nothing until a bench ends, so each sim target follows the bench's log as it grows
 FOLLOW := bash tools/follow_bench.sh

@@ -242,7 +242,8 @@ Findings of the second round
    * - 20
      - CI took 43.5 to 48 minutes and up to 205 CPU-minutes.
      - minor
-     - The loop bench is listed first. A pump mismatch sample runs only its static error. The
+     - The loop bench is listed first, which does not set the order in which signoff starts
+       the runs (R7). A pump mismatch sample runs only its static error. The
        model's jitter estimate runs at typ and the pn bench at typ and slow, where rows judge
        them. The drift bench sweeps only the bands near 6.4 GHz, and the model's noise run leaves
        out the pn bench's checks of c0.
