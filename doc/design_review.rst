@@ -562,5 +562,6 @@ core (``doc/notes/loop-lost-reference.md``).
      - A cut of the settling run with the pump on took 42.8 s of CPU with KLU against 55.2 s with
        Sparse, run side by side. The CI run of commit afbfc25 printed the same figures as that of
        commit 4d17615, but for the spur at slow (−67.10 against −67.11 dBc) and the bias settling
-       error (0.00034 against 0.00033 % at typ).
+       error (0.00034 against 0.00033 % at typ). The run took 401.3 CPU-minutes, so the budget stays open
+       in ``signoff/pending`` (``ci_time``) with the cost by bench and what further cuts would weaken.
 

@@ -148,3 +148,43 @@ to about 270 CPU-minutes, so the budget would still be missed on a quiet host. T
 must cut work, not contention: the lostref bench repeats the loop bench's band and tune
 staircases (about 20 % of its CPU time), and the margin fault reruns the whole model bench with
 its jitter estimate.
+
+## Where the budget stands
+
+The cost of the afbfc25 run by bench, read from its run folders (`build/signoff/*/spec/*/*`: the
+benches' own CPU lines where they print one, otherwise the time from a run's first file to its
+last, which is its CPU time for a run of one process):
+
+| bench | corners | CPU | share |
+|---|---|---|---|
+| loop (the settling run alone 1910 s at typ) | 3 | 6800 s | 28 % |
+| model, with the jitter estimate at typ | 3 | 2730 s | 11 % |
+| model again under the margin fault | 3 | 2700 s | 11 % |
+| lostref (its band and tune staircases 231 s at typ) | 3 | 3450 s | 14 % |
+| pn | 2 | 1740 s | 7 % |
+| vco and vco_drift | 3 each | 2240 s | 9 % |
+| pump, with its ten mismatch samples | 3 + 10 | 2040 s | 8 % |
+| the rest: flow, logic, bias, div, the drawn core's configuration, the Python tests | | about 2400 s | 10 % |
+
+The host ran the run's simulations at about half the speed of the 5d66fc0 run, so the same work
+would be near 210 to 250 CPU-minutes on the host as it was then. Three attempts are recorded above:
+the detector's step, the pn checks outside CI and the one settling run (239.1 to 199.9
+CPU-minutes before the lostref bench); the vco edges and the jitter's oscillator at 100 steps a
+cycle (432.4 with the lostref bench, on a loaded host); KLU and six simulations at a time (401.3).
+
+What is left to cut weakens a check that a row rests on, and none of it was done:
+
+- The loop's settling run is 80 ns of lead-in and 0.3 µs of settling at 3.125 ps steps. Its
+  phase error crosses zero only after 35 to 40 reference cycles from the 0.5 ns preset (the
+  run's `step_compare.txt` at each corner), so a shorter run moves the last 20 cycles, which the
+  lock rows read, into the settling. At 6.25 ps steps the oscillator runs 24 MHz slow against
+  3.125 ps (a 6 ns cut of the delays deck), and at 4.17 ps 6 MHz slow.
+- The specification lets a behavioural settling run and ten transistor cycles in lock stand in for
+  the transistor settling run where that run takes over 30 minutes a corner. The loop bench's
+  settling run took 31.8 CPU-minutes at typ in the afbfc25 run, but the model agreement row
+  compares the model with the transistors on a phase step, which the ten cycles in lock do not
+  give.
+- Two kit flops that load the logic clocks in the loop decks cost about 5 % of a step (a 2 ns cut
+  of the delays deck with the flops against the flow's clock-tree root buffers).
+
+The budget therefore stays open in `signoff/pending` with these records.
