@@ -10,7 +10,7 @@ import numpy as np
 
 from kahti import lockmeas, spice, spur
 from kahti.tuning import TuningError, oscillation
-from kahti.waves import WaveformError, read_wrdata
+from kahti.waves import WaveformError, crossings, read_wrdata
 
 F_REF = 200e6
 T_REF = 1 / F_REF
@@ -37,6 +37,21 @@ ERROR_CYCLES = 8
 RIPPLE_STEP = 1 / F_VCO / 25
 RIPPLE_CYCLES = 10
 RIPPLE_WINDOW = 4
+
+# equaliser loop gain
+LOOP_START = 10e3
+LOOP_STOP = 2e9
+LOOP_POINTS = 40
+TAILS = ("xeqntail", "xeqptail", "xdbntail", "xdbptail")
+
+# pairings at the window ends
+PAIRING = 600e-12
+PAIRING_PERIODS = {"up": 2, "dn": 4}
+PAIRING_BASE = 1
+PAIRING_SPAN = 2
+PAIRING_CYCLES = 6
+PAIRING_TAIL = 1e-9
+PAIRING_STEP = 5e-12
 
 TSPC_FLOPS = ("xfb2", "xfb3", "xmon1", "xmon2", "xlog")
 CELLS = ("bias", "pfd", "cp", "lpf", "tspc_div2", "vco_core", "cml_div2", "outbuf", "sg13g2_inv_2", "sg13g2_dfrbp_1")
@@ -316,6 +331,193 @@ def static_error(bench):
     return error, gain
 
 
+def probe_cell(text):
+    """Pump subcircuit renamed cp_probe, with the replica source's gate on a port of its own.
+
+    The equaliser's loop is opened between vp and that gate, where the bench puts its injection.
+    """
+    body = re.search(r"(?ims)^\.subckt\s+cp\b.*?^\.ends\b[^\n]*", text)[0]
+    lines = body.splitlines()
+    lines[0] = re.sub(r"(?i)^\.subckt\s+cp\b", ".subckt cp_probe", lines[0]) + " vp vp_replica"
+    opened = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower() == "xmprep" and fields[2].lower() == "vp":
+            fields[2] = "vp_replica"
+            lines[index] = " ".join(fields)
+            opened += 1
+    if opened != 1:
+        raise SystemExit("pump: the replica source xmprep with its gate on vp is not in cp")
+    return lines
+
+
+def tail_devices():
+    """Operating-point vectors of the equaliser's and dump buffer's tails."""
+    names = []
+    for device in TAILS:
+        kind = "nmos" if "ntail" in device else "pmos"
+        names += [f"@n.xcp.{device}.nsg13_lv_{kind}[{parameter}]" for parameter in ("vds", "vdss", "ids")]
+    return names
+
+
+def equaliser_job(bench, end):
+    """The pump with its output held at one window end and the PFD idle, its equaliser loop opened at vp.
+
+    Tian's method takes a voltage injection and then a current injection at the same break.
+    """
+    vdd = bench.vdd
+    name = f"equaliser_{end}"
+    text = spice.netlist_text(bench.netlist)
+    body = [
+        *bench.supplies(),
+        *bench.bias("", ("i_cp",), "vddbias"),
+        f"vcp_en cp_en_src 0 {vdd}",
+        "rcp_en cp_en_src cp_en 200",
+        "* both PFD inputs held low through the input inverters, the flops clear as in lock",
+        f"vref ref_src 0 {vdd}",
+        "rref ref_src ref_in 50",
+        "xref ref_pfd ref_in vdd 0 sg13g2_inv_2",
+        f"vfb fb_src 0 {vdd}",
+        "rfb fb_src fb_in 50",
+        "xfb fb fb_in vdd 0 sg13g2_inv_2",
+        "xpfd ref_pfd fb up upb dn dnb vddpfd 0 pfd",
+        *[f"xcw_{net} {net} 0 cparasitic c=4f" for net in ("up", "upb", "dn", "dnb")],
+        ".nodeset v(xpfd.xffup.net5)=0 v(xpfd.xffdn.net5)=0",
+        *probe_cell(text),
+        "xcp up upb dn dnb cp_out i_cp cp_en vddcp 0 vp_return vp_replica cp_probe",
+        f"vout cp_out 0 {bench.points[end]:.5f}",
+        "vinj vp_replica vp_return dc 0 ac 1",
+        "iinj 0 vp_return dc 0 ac 0",
+    ]
+    ac = f"ac dec {LOOP_POINTS} {LOOP_START:.3e} {LOOP_STOP:.3e}"
+    return name, body, [
+        "op",
+        "print v(up) v(upb) v(dn) v(dnb) " + " ".join(tail_devices()),
+        ac,
+        f"wrdata {bench.folder / name}_voltage.txt v(vp_return) v(vp_replica)",
+        "alter @vinj[acmag]=0",
+        "alter @iinj[acmag]=1",
+        ac,
+        f"wrdata {bench.folder / name}_current.txt i(vinj)",
+    ]
+
+
+def read_complex(path, count):
+    """Frequency and `count` complex vectors of an .ac wrdata file with one frequency column."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 1 + 2 * count or not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: {data.shape[1]} columns for {count} complex vectors")
+    return data[:, 0], [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(count)]
+
+
+def loop_margin(path_voltage, path_current):
+    """Crossover and phase margin from Tian's two injections (Middlebrook's combination of Tv and Ti)."""
+    frequency, (returned, forward) = read_complex(path_voltage, 2)
+    _, (probe,) = read_complex(path_current, 1)
+    voltage_ratio = -returned / forward
+    into_load = -probe
+    current_ratio = (1 - into_load) / into_load
+    gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    if not gain[0].real > 1:
+        raise ValueError(f"equaliser loop gain at {frequency[0]:.0f} Hz is {gain[0].real:.2f}, not a negative-feedback loop")
+    below = np.nonzero(np.abs(gain) < 1)[0]
+    if below.size == 0:
+        raise ValueError("equaliser loop gain never falls below one")
+    index = below[0]
+    span = np.log(np.abs(gain[index - 1])) - np.log(np.abs(gain[index]))
+    share = np.log(np.abs(gain[index - 1])) / span
+    crossover = np.exp(np.log(frequency[index - 1]) + share * (np.log(frequency[index]) - np.log(frequency[index - 1])))
+    phase = np.unwrap(np.angle(gain))
+    angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return crossover, 180 + np.degrees(angle), abs(gain[0])
+
+
+def operating_points(bench, end):
+    """Tail operating points and the PFD's idle outputs from the op of an equaliser run."""
+    text = (bench.folder / f"equaliser_{end}.log").read_text(errors="replace")
+    values = {}
+    for key, number in re.findall(r"(?m)^(\S+)\s+=\s+(\S+)\s*$", text):
+        values[key.lower()] = float(number)
+    for net, level in (("up", 0), ("upb", bench.vdd), ("dn", 0), ("dnb", bench.vdd)):
+        value = values.get(f"v({net})")
+        if value is None or abs(value - level) > 0.1 * bench.vdd:
+            raise ValueError(f"PFD output {net} is {value} V in the equaliser's operating point, not idle")
+    for device in TAILS:
+        kind = "nmos" if "ntail" in device else "pmos"
+        read = [values.get(f"@n.xcp.{device}.nsg13_lv_{kind}[{parameter}]") for parameter in ("vds", "vdss", "ids")]
+        if None in read:
+            raise ValueError(f"no operating point for {device} in equaliser_{end}.log")
+        vds, vdsat, current = (abs(value) for value in read)
+        state = "saturated" if vds > vdsat else "triode"
+        log(f"{device} at the {end} end: Vds {vds * 1e3:.0f} mV against Vdsat {vdsat * 1e3:.0f} mV, {current * 1e6:.1f} uA, {state}")
+
+
+def equaliser_figures(bench):
+    """Equaliser phase margin at both window ends, the worst printed as the figure."""
+    margins = {}
+    for end in ("lo", "hi"):
+        operating_points(bench, end)
+        crossover, margins[end], dc = loop_margin(bench.folder / f"equaliser_{end}_voltage.txt",
+                                                  bench.folder / f"equaliser_{end}_current.txt")
+        log(f"equaliser at {bench.points[end]:.2f} V: loop gain {20 * np.log10(dc):.1f} dB at {LOOP_START / 1e3:.0f} kHz")
+        figure(f"eq_crossover_{end}_mhz", crossover / 1e6)
+        figure(f"eq_margin_{end}_deg", margins[end], 1)
+    figure("eq_margin_deg", min(margins.values()), 1)
+
+
+def pairing_job(bench, end, skew):
+    """PFD, pump and filter at one window end, with an UP-led and a DN-led 600 ps pairing."""
+    name = f"pairing_{end}"
+    lags = [0.0] * (PAIRING_CYCLES + 1)
+    lags[PAIRING_PERIODS["up"]] = PAIRING
+    lags[PAIRING_PERIODS["dn"]] = -PAIRING
+    shifts = [skew - lag for lag in lags]
+    stop = CLOCK_START + PAIRING_CYCLES * T_REF + PAIRING_TAIL
+    body = [*bench.supplies(), *bench.clocks(shifts), *bench.loop_parts(bench.points[end], False)]
+    vectors = ["v(ref_pfd)", "v(fb)", "i(vprobe)", "v(xcp.dump)"]
+    return name, body, [
+        "save " + " ".join(vectors),
+        f"tran 1p {stop:.6e} 0 {PAIRING_STEP:.4e}",
+        f"wrdata {bench.folder / name}.txt " + " ".join(vectors),
+    ]
+
+
+def pairing_figures(bench, currents):
+    """Dump node excursion and delivered charge of each pairing against the DC current."""
+    excursions, shares = {}, {}
+    for end in ("lo", "hi"):
+        waves = read_wrdata(bench.folder / f"pairing_{end}.txt", ["ref", "fb", "iprobe", "dump"])
+        time, ref = waves["ref"]
+        fb, current, dump = waves["fb"][1], waves["iprobe"][1], waves["dump"][1]
+        base_lag, base_charge = spur.edge_charge(time, ref, fb, current, bench.vdd, PAIRING_BASE, 1)
+        for sign, period in PAIRING_PERIODS.items():
+            lag, _ = spur.edge_charge(time, ref, fb, current, bench.vdd, period, 1)
+            _, charge = spur.edge_charge(time, ref, fb, current, bench.vdd, period, PAIRING_SPAN)
+            length = abs(lag - base_lag)
+            direct = currents[f"{sign}_{end}"] * length
+            delivered = abs(charge - base_charge) * PAIRING_SPAN
+
+            # take the excursion from the first edge of the pair to the next period's lead
+            edge = crossings(time, ref, 0.5 * bench.vdd, "rise")[period] + min(lag, 0.0)
+            before = (time >= edge - 1e-9) & (time < edge - 0.1e-9)
+            during = (time >= edge) & (time < edge + T_REF - 1e-9)
+            if not before.any() or not during.any():
+                raise WaveformError(f"pairing_{end}: no samples around the {sign}-led pairing")
+            level = float(np.mean(dump[before]))
+            excursion = float(np.max(np.abs(dump[during] - level)))
+            key = f"{end}_{sign}"
+            excursions[key], shares[key] = excursion, 100 * delivered / direct
+            log(f"{sign}-led pairing at the {end} end: {length * 1e12:.0f} ps, {delivered * 1e15:.1f} fC against "
+                f"{direct * 1e15:.1f} fC from the DC current, dump node from {level * 1e3:.0f} mV moves {excursion * 1e3:.1f} mV")
+            figure(f"dump_excursion_{key}_mv", excursion * 1e3, 1)
+            figure(f"pairing_share_{key}_pct", shares[key], 1)
+    figure("dump_excursion_mv", max(excursions.values()) * 1e3, 1)
+    figure("pairing_share_pct", min(shares.values()), 1)
+
+
 def main():
     bench = Bench()
     sample = bench.seed != ""
@@ -342,6 +544,9 @@ def main():
     jobs = [bench.ripple_job(end, skew) for end in ("mid", "lo", "hi")]
     bench.parallel(jobs + [bench.error_job(skew)] + bench.kvco_jobs())
     kvco = bench.kvco()
+
+    # equaliser loop and pairings at the window ends
+    bench.parallel([pairing_job(bench, end, skew) for end in ("lo", "hi")] + [equaliser_job(bench, end) for end in ("lo", "hi")])
 
     # ripple, drift and spur at each tuning voltage
     spurs, mid = {}, None
@@ -383,6 +588,10 @@ def main():
     error, gain = static_error(bench)
     figure("detector_gain_ua", gain * 1e6, 1)
     figure("abs_phase_error_ps", abs(error) * 1e12)
+
+    # equaliser margin and dump node
+    equaliser_figures(bench)
+    pairing_figures(bench, currents)
     log(f"{sum(bench.costs):.0f} s of CPU in {len(bench.costs)} ngspice runs")
 
 

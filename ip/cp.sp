@@ -50,29 +50,34 @@ xeqnin1 eqnd rep eqns vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1
 xeqnin2 vp outf eqns vss sg13_lv_nmos w=0.6u l=1u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ N pair
 xeqpld1 eqnd eqnd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair load
 xeqpld2 vp eqnd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair load
-xeqntail eqns i_ref vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 25 uA tail
+xeqntail eqns i_ref vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 25 uA mirror, 19 to 32 uA at the window top, starved below mid-window
 xeqpin1 eqpd rep eqps vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ P pair, works below 0.6 V
 xeqpin2 vp outf eqps vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ P pair
 xeqnld1 eqpd eqpd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ P pair load
 xeqnld2 vp eqpd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ P pair load
-xeqptail eqps vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 25 uA tail
+xeqptail eqps vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 25 uA mirror, 22 to 35 uA at the window bottom, starved above mid-window
 
-xrzero vp vz vss rppd w=1u l=7.7u b=0 $ 2 kOhm zero for the equaliser loop
+* The zero must stay below the loop's crossover (4 to 24 MHz over corners and window). At
+* 2 kOhm it sat above it, and the loop rang with 22 to 30 degrees of margin.
+xrzero vp vz vss rppd w=1u l=30.7u b=0 $ 8 kOhm, zero near 5 MHz
 xczero vz vdd cap_cmim w=51.6u l=51.6u $ 4 pF
 
 * hold dump at the output voltage
-xdbnin1 dbnd out dbns vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair, works above 0.6 V
-xdbnin2 dump dump dbns vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair
-xdbpld1 dbnd dbnd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair load
-xdbpld2 dump dbnd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ N pair load
-xdbntail dbns i_ref vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 25 uA tail
-xdbpin1 dbpd out dbps vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ P pair, works below 0.6 V
-xdbpin2 dump dump dbps vdd sg13_lv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ P pair
-xdbnld1 dbpd dbpd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ P pair load
-xdbnld2 dump dbpd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ P pair load
-xdbptail dbps vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 25 uA tail
+* While one side drives the output, the other side's idle current runs into dump. The
+* cascode node follows dump, and the pulse that ends the pairing then recharges it from
+* the filter, so dump carries a large capacitor and a buffer with 100 uA tails.
+xdbnin1 dbnd out dbns vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ N pair, works above 0.6 V
+xdbnin2 dump dump dbns vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ N pair
+xdbpld1 dbnd dbnd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ N pair load
+xdbpld2 dump dbnd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ N pair load
+xdbntail dbns i_ref vss vss sg13_lv_nmos w=20u l=1u ng=8 ad=3.4p as=4.25p pd=22.72u ps=28.4u $ 100 uA mirror, 91 to 138 uA at the window top, starved at the bottom
+xdbpin1 dbpd out dbps vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u $ P pair, works below 0.6 V
+xdbpin2 dump dump dbps vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u $ P pair
+xdbnld1 dbpd dbpd vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ P pair load
+xdbnld2 dump dbpd vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ P pair load
+xdbptail dbps vpb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u $ 100 uA mirror, 85 to 137 uA at the window bottom, starved at the top
 
-xcdump dump vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, absorbs switching steps
+xcdump dump vss cap_cmim w=54.7u l=54.7u $ 4.5 pF, takes the idle source's 120 to 180 fC of a 600 ps pulse
 
 * disable
 * cp_en opens the output path only, so the sources and the equaliser stay settled
