@@ -19,8 +19,11 @@ charge within the pulse and 0.5 pF held none of it.
 ## Fix
 
 The dump node carries 4.5 pF (cap_cmim, 54.7 um square) and the buffer's tails are 100 uA
-mirrors, with the pairs and loads scaled to match. The pump's power rose from 0.563 to 0.700 mW
-at typ. The dump node now moves by 30.5 mV at most at typ.
+mirrors, with the pairs and loads scaled to match. The dump node now moves by 30.5 mV at most
+at typ. With this change and the equaliser's new zero, the pump's power at typ rose from 0.563
+to 0.700 mW, the nominal static phase error from 0.79 to 1.57 ps, and the spur went from -69.86
+to -70.30 dBc (pump bench at typ before and after). The pairing and equaliser decks add about
+155 s of CPU time to each corner's pump run.
 
 ## Remaining shortfall
 
@@ -31,9 +34,11 @@ lands on the filter's 1 pF C2 before it reaches C1. While the output rose, the c
 filter was 202 to 221 uA against 247 uA of DC current, and it took about 150 ps to reach that
 level after UP rose, while the up switch node stepped from 627 to 697 mV. The rest of the source's
 current charges the pump's own switch and output nodes, and only part of it returns within the
-next period. A larger share is expected to need less capacitance on those nodes against C2, or a
-larger C2. Both move the loop's phase margin, so they are left to the next re-centring of the
-loop, and no run has tried them.
+next period. A diagnostic copy of the typ deck with an ideal 3 pF added on the filter's input
+(4 pF of C2 in all) gave 84.0 % UP-led and 91.0 % DN-led at 0.30 V, against 77.4 % and 70.0 %,
+so C2 accounts for much of the shortfall but not all of it. A larger share needs a larger C2 or
+less capacitance on the pump's switch and output nodes. Both move the loop's phase margin, so
+they are left to the next re-centring of the loop.
 
 The share is taken over the pairing's period and the next one, against the charge of the
 aligned period before it, so the part of the output capacitance's charge that returns within
