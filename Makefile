@@ -103,7 +103,7 @@ pn-checks: $(DEPS)
 	  KAHTI_PN_CHECKS=1 $(FOLLOW) $(call sim_log,pn,$$corner) $(SIGNOFF) sim signoff/kahti.toml pn --corner $$corner || exit 1; \
 	done
 
-# each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.md
+# each block's shortest bench and the loop model at the crossing corners, outside CI; writes doc/crossings.md
 crossings: $(DEPS) extracted
 	$(PYTHON) crossings/run.py
 

@@ -45,6 +45,18 @@ DETECTOR_SKIP = 1
 # points), and took 81 s of CPU against 214 s at typ; 10 ps moved the gain by 0.3 % and 25 ps by 4 %.
 DETECTOR_STEP = 5e-12
 
+# The model bench's own placements. The far deck brackets the lock point and serves the latency,
+# and the near deck places fb around that estimate, so the model's decks hold as many periods as
+# the loop bench's. Mismatch moves the lock point by up to about 41 ps at 3 sigma, so margin and
+# crossover are judged over the slope within SLOPE_WINDOW of it. The outer chords may stop
+# SLOPE_REACH short of the window's ends. The gain at lock is fitted over the two placements
+# either side of it, 20 ps apart, which is the span the loop bench's grid gives.
+MODEL_DETECTOR_LAGS = (-100e-12, 120e-12)
+SLOPE_PLACEMENTS = (-50e-12, -30e-12, -10e-12, 10e-12, 30e-12, 50e-12)
+SLOPE_WINDOW = 50e-12
+SLOPE_REACH = 10e-12
+LOCK_SPAN = 20e-12
+
 # transistor loop
 PRESET_ERROR = 0.5e-9
 # The oscillator's start from its initial conditions kicks vtune and the varactor wells, and its
@@ -272,14 +284,64 @@ class Bench:
     def detector(self, vtune):
         """Lag at the PFD pins that gives no net charge into the filter, and the charge per second of lag.
 
-        ref and fb come from 50 ohm sources with 50 ps edges through kit inverters, fb placed at
-        each of DETECTOR_LAGS behind ref for DETECTOR_PERIODS periods, the pump working into the
-        filter and the varactors of a core whose tail is off. Also returns when the charge that a
-        change of lag adds reaches the filter, after the ref edge.
+        Also returns when the charge that a change of lag adds reaches the filter, after the ref
+        edge, and the mean lag and charge of each of DETECTOR_LAGS.
+        """
+        lags, charges, moments, table = self.detector_deck(vtune, DETECTOR_LAGS)
+
+        # slope and latency at the lock point, from placements on both sides of it
+        offset, gain = lockmeas.lock_point_gain(lags, charges, DETECTOR_SPAN)
+        latency = lockmeas.charge_latency(charges, moments)
+        log(f"detector: no net charge with fb {offset * 1e12:+.1f} ps from ref, gain {gain * 1e6:.1f} uA of charge "
+            f"a second of lag, charge {latency * 1e12:.0f} ps after the ref edge")
+        return offset, gain, latency, table
+
+    def detector_window(self, vtune):
+        """Lock point, gain at lock and latency as `detector` gives them, and the slope near the lock point.
+
+        A far deck at MODEL_DETECTOR_LAGS brackets the lock point, and a near deck places fb at
+        SLOPE_PLACEMENTS around that estimate. Returns the offset, the gain, the latency and the
+        chords of the near deck within SLOPE_WINDOW of the lock point.
+        """
+        lags, charges, moments, far = self.detector_deck(vtune, MODEL_DETECTOR_LAGS)
+        estimate = zero_estimate(far)
+        log(f"detector: lock point near {estimate * 1e12:+.1f} ps from the far placements")
+
+        # Place again around the fitted lock point when the estimate missed it by more than
+        # SLOPE_REACH, so that the chords still reach both ends of the window.
+        for attempt in (1, 2):
+            placements = [estimate + step for step in SLOPE_PLACEMENTS]
+            near = self.detector_deck(vtune, placements, f"detector_near{attempt}")
+            try:
+                offset, gain = lockmeas.lock_point_gain(lags + near[0], charges + near[1], LOCK_SPAN)
+                chords = window_slopes(near[3], offset, SLOPE_WINDOW, SLOPE_REACH)
+                break
+            except (BenchError, WaveformError) as error:
+                if attempt == 2:
+                    raise
+                estimate = zero_estimate(np.vstack([far, near[3]]))
+                log(f"detector: {error}; placing fb again around {estimate * 1e12:+.1f} ps")
+
+        latency = lockmeas.charge_latency(charges + near[1], moments + near[2])
+        log(f"detector: no net charge with fb {offset * 1e12:+.1f} ps from ref, gain {gain * 1e6:.1f} uA of charge "
+            f"a second of lag, charge {latency * 1e12:.0f} ps after the ref edge")
+        for middle, slope in chords:
+            log(f"detector: slope {slope * 1e6:.1f} uA with fb {(middle - offset) * 1e12:+.1f} ps from the lock point")
+        cpu = sum(cpu for name, cpu in self.steps.items() if name.startswith("detector"))
+        log(f"detector: {cpu:.0f} s of CPU over its decks")
+        return offset, gain, latency, chords
+
+    def detector_deck(self, vtune, placements, name="detector"):
+        """Charge a period and its first moment about the ref edge, fb placed at each of `placements` behind ref.
+
+        ref and fb come from 50 ohm sources with 50 ps edges through kit inverters, fb held at
+        each placement for DETECTOR_PERIODS periods, the pump working into the filter and the
+        varactors of a core whose tail is off. Returns the measured lag, charge and moment of each
+        period kept, and the mean lag and charge of each placement.
         """
         vdd = self.vdd
         start = 2e-9
-        shifts = [lag for lag in DETECTOR_LAGS for _ in range(DETECTOR_PERIODS)]
+        shifts = [lag for lag in placements for _ in range(DETECTOR_PERIODS)]
         stop = start + len(shifts) * T_REF
 
         body = [
@@ -300,8 +362,8 @@ class Bench:
             f".ic v(vtune)={vtune:.5f} v(lpf_in)={vtune:.5f} v(cp_out)={vtune:.5f} v(xlpf.nz)={vtune:.5f} v(xcp.outf)={vtune:.5f}",
             ".ic v(xpfd.xffup.net5)=0 v(xpfd.xffdn.net5)=0",
         ]
-        data = self.folder / "detector.txt"
-        self.ngspice("detector", [*body, ".option method=trap"], [
+        data = self.folder / f"{name}.txt"
+        self.ngspice(name, [*body, ".option method=trap"], [
             f"tran 1p {stop:.6e} 0 {DETECTOR_STEP:.4e}",
             f"wrdata {data} v(ref_pfd) v(fb) i(vprobe)",
         ])
@@ -310,7 +372,7 @@ class Bench:
         ref_edges = crossings(time, ref, 0.5 * vdd, "rise")
         fb_edges = crossings(*waves["fb"], 0.5 * vdd, "rise")
         if ref_edges.size < len(shifts):
-            raise BenchError(f"detector: {ref_edges.size} reference edges, {len(shifts)} needed")
+            raise BenchError(f"{name}: {ref_edges.size} reference edges, {len(shifts)} needed")
         lags, charges, moments = [], [], []
         current = waves["probe"][1]
         for index, edge in enumerate(ref_edges[:len(shifts)]):
@@ -321,19 +383,16 @@ class Bench:
             charges.append(lockmeas.window_mean(time, current, *window) * T_REF)
             moments.append(lockmeas.window_mean(time, (time - edge) * current, *window) * T_REF)
 
-        # slope and latency at the lock point, from placements on both sides of it
-        offset, gain = lockmeas.lock_point_gain(lags, charges, DETECTOR_SPAN)
-        latency = lockmeas.charge_latency(charges, moments)
+        # mean of each placement
         table = []
-        for lag in DETECTOR_LAGS:
+        for lag in placements:
             near = [(placed, charge) for placed, charge in zip(lags, charges) if abs(placed - lag) < 10e-12]
             if not near:
-                raise BenchError(f"detector: no period measured with fb {lag * 1e12:+.0f} ps behind ref")
+                raise BenchError(f"{name}: no period measured with fb {lag * 1e12:+.0f} ps behind ref")
             table.append(np.mean(near, axis=0))
-            log(f"detector: fb {lag * 1e12:+.0f} ps behind ref gives {table[-1][1] * 1e15:+.2f} fC a period")
-        log(f"detector: no net charge with fb {offset * 1e12:+.1f} ps from ref, gain {gain * 1e6:.1f} uA of charge "
-            f"a second of lag, charge {latency * 1e12:.0f} ps after the ref edge")
-        return offset, gain, latency, np.array(table)
+            log(f"{name}: fb {lag * 1e12:+.0f} ps behind ref gives {table[-1][1] * 1e15:+.2f} fC a period")
+        log(f"{name}: {self.steps[name]:.0f} s of CPU for {len(placements)} placements of {DETECTOR_PERIODS} periods")
+        return lags, charges, moments, np.array(table)
 
     # oscillator alone
     def oscillator(self, bands, vin):
@@ -712,6 +771,60 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
 
 
+def zero_estimate(table):
+    """Lag at which the charge of a placement table (rows of lag and charge) first rises through zero."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise BenchError("the detector's table needs two or more finite rows of lag and charge")
+    table = table[np.argsort(table[:, 0])]
+    lags, charges = table[:, 0], table[:, 1]
+    rising = np.nonzero((charges[:-1] < 0) & (charges[1:] >= 0))[0]
+    if rising.size != 1:
+        raise BenchError(f"the charge crosses zero upwards {rising.size} times over the placements")
+    low = rising[0]
+    return float(lags[low] - charges[low] * (lags[low + 1] - lags[low]) / (charges[low + 1] - charges[low]))
+
+
+def window_slopes(table, offset, window, reach=0.0):
+    """Chords of charge against lag between neighbouring placements, with their middles within `window` of `offset`.
+
+    Returns (middle lag, slope in A) pairs in order of lag. The placements must reach to within
+    `reach` of both ends of the window, and every slope must be positive.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise BenchError("the detector's table needs two or more finite rows of lag and charge")
+    table = table[np.argsort(table[:, 0])]
+    lags, charges = table[:, 0], table[:, 1]
+    if np.any(np.diff(lags) <= 0):
+        raise BenchError("two placements share a lag")
+    if lags[0] > offset - window + reach or lags[-1] < offset + window - reach:
+        raise BenchError(f"the placements from {lags[0] * 1e12:+.1f} to {lags[-1] * 1e12:+.1f} ps do not cover "
+                         f"{window * 1e12:.0f} ps either side of {offset * 1e12:+.1f} ps")
+    middles = 0.5 * (lags[:-1] + lags[1:])
+    slopes = np.diff(charges) / np.diff(lags)
+    inside = np.abs(middles - offset) <= window
+    if not (np.any(middles[inside] < offset) and np.any(middles[inside] >= offset)):
+        raise BenchError("the window holds no chord on one side of the lock point")
+    if np.any(slopes[inside] <= 0):
+        raise BenchError("the charge falls as fb lags within the window")
+    return [(float(middle), float(slope)) for middle, slope in zip(middles[inside], slopes[inside])]
+
+
+def worst_over_slopes(groups, centre=CENTRE):
+    """Spread of each slope case and over all of them.
+
+    `groups` holds (slope label, [(case label, margin, crossover), ...]) pairs. Returns each
+    group's Spread and the Spread over every case, whose labels name the slope case first.
+    """
+    groups = list(groups)
+    if not groups:
+        raise BenchError("no slope cases to judge")
+    each = [(label, spread(cases, centre)) for label, cases in groups]
+    every = [(f"{label}, {name}", margin, crossover) for label, cases in groups for name, margin, crossover in cases]
+    return each, spread(every, centre)
+
+
 def lock_range_cases(loop, middle, residual, name):
     """Model cases over the reachable lock range of one band: (label, margin, crossover, closed bw, K, vtune, margins)."""
     low, high = middle * (1 - residual / 100), middle * (1 + residual / 100)
@@ -753,19 +866,32 @@ def run_model(bench):
 
     # detector and divider latency at the search band's lock point
     lock_vtune = loops[band].lock_point()
-    offset, gain, pump_latency, _ = bench.detector(lock_vtune)
+    offset, gain, pump_latency, chords = bench.detector_window(lock_vtune)
     preview = bench.preview("delays", band, bench.v_mid, slow[band], MODEL_PREVIEW)
     latency = preview["div_delay"] + pump_latency
     log(f"latency: divider {preview['div_delay'] * 1e12:.0f} ps and detector to charge {pump_latency * 1e12:.0f} ps")
-    cases = []
-    for candidate in candidates:
-        loops[candidate].detector = (offset, gain, lock_vtune)
-        loops[candidate].latency = latency
-        cases += lock_range_cases(loops[candidate], middles[candidate], residual, f"band {candidate}")
 
-    # margin and crossover at both K_vco ends and over the lock range
-    worst = spread([(label, margin, crossover) for label, margin, crossover, *_ in cases], CENTRE)
-    by_label = {case[0]: case for case in cases}
+    # lock range cases at the lock point's slope and at each chord within the window
+    slope_cases = [("slope at lock", gain)]
+    slope_cases += [(f"slope {(middle - offset) * 1e12:+.0f} ps from lock", slope) for middle, slope in chords]
+    groups, cases_by_slope = [], {}
+    for label, slope in slope_cases:
+        cases = []
+        for candidate in candidates:
+            loops[candidate].detector = (offset, slope, lock_vtune)
+            loops[candidate].latency = latency
+            cases += lock_range_cases(loops[candidate], middles[candidate], residual, f"band {candidate}")
+        cases_by_slope[label] = cases
+        groups.append((label, [(name, margin, crossover) for name, margin, crossover, *_ in cases]))
+    each, worst = worst_over_slopes(groups, CENTRE)
+    for (label, slope), (_, found) in zip(slope_cases, each):
+        log(f"{label}: {slope * 1e6:.1f} uA, worst margin {found.margin:.2f} deg at {found.margin_case}, "
+            f"farthest crossover {found.crossover / 1e6:.3f} MHz at {found.crossover_case}")
+    every = [(f"{label}, {case[0]}", *case[1:]) for label, cases in cases_by_slope.items() for case in cases]
+    by_label = {case[0]: case for case in every}
+
+    # margin and crossover at both K_vco ends at the lock point's slope
+    cases = cases_by_slope["slope at lock"]
     low_k = min(cases, key=lambda case: case[4])
     high_k = max(cases, key=lambda case: case[4])
     for title, case in (("lowest K_vco", low_k), ("highest K_vco", high_k)):
@@ -774,9 +900,11 @@ def run_model(bench):
         log(f"{title}: {case[6].summary()}")
     log(f"worst margin at {worst.margin_case}, farthest crossover at {worst.crossover_case}")
     log(f"worst margin: {by_label[worst.margin_case][6].summary()}")
+    log(f"farthest crossover: {by_label[worst.crossover_case][6].summary()}")
     loops[band].detector = (offset, gain, lock_vtune)
     loops[band].latency = latency
     nominal = loops[band].params(lock_vtune)
+    slopes = [slope for _, slope in slope_cases]
     print(f"band = {band}")
     figure("kvco_min_mhz_per_v", low_k[4] / 1e6)
     figure("kvco_max_mhz_per_v", high_k[4] / 1e6)
@@ -786,14 +914,16 @@ def run_model(bench):
     figure("bw_kvco_max_mhz", high_k[2] / 1e6)
     figure("pm_deg", worst.margin)
     figure("bw_mhz", worst.crossover / 1e6)
-    figure("pm_unsampled_deg", min(case[6].unsampled_margin for case in cases))
+    figure("pm_unsampled_deg", min(case[6].unsampled_margin for case in every))
     figure("latency_ps", latency * 1e12)
     figure("closed_loop_bw_mhz", by_label[worst.crossover_case][3] / 1e6)
-    figure("closed_loop_bw_min_mhz", min(case[3] for case in cases) / 1e6)
-    figure("closed_loop_bw_max_mhz", max(case[3] for case in cases) / 1e6)
+    figure("closed_loop_bw_min_mhz", min(case[3] for case in every) / 1e6)
+    figure("closed_loop_bw_max_mhz", max(case[3] for case in every) / 1e6)
     figure("icp_ua", loops[band].pump_current(lock_vtune) * 1e6)
     figure("detector_gain_ua", gain * 1e6)
     figure("detector_offset_ps", offset * 1e12)
+    figure("detector_slope_min_ua", min(slopes) * 1e6)
+    figure("detector_slope_max_ua", max(slopes) * 1e6)
     figure("r_kohm", nominal.r / 1e3)
     figure("c1_pf", nominal.c1 * 1e12)
     figure("c2_pf", nominal.c2 * 1e12)

@@ -130,7 +130,7 @@ with other simulations going, so an idle machine is faster.
 | `make noise-corners` | runs the pn bench and the model's jitter at every corner (CI runs them where a row judges them) | about 2 h |
 | `make flow` | runs the logic through the kit's OpenROAD flow and prints its violations and slack (`doc/notes/logic-flow.md`) | about 4 min on two cores |
 | `make pn-checks` | runs the pn bench at typ and slow with its checks of c0 (a steady current, and kicks in opposition), which CI leaves out | about 40 min |
-| `make crossings` | runs the bias, vco, div and pump benches at the crossing corners and writes `doc/crossings.md` | about 1.5 h (not timed in this release) |
+| `make crossings` | runs the bias, vco, div, pump and model benches at the crossing corners and writes `doc/crossings.md` | about 2.5 h (not timed in this release) |
 | `make freqstep` | runs the transistor loop on a frequency step from the window's bottom end at slow against the models, outside CI (`doc/notes/loop-frequency-step.md`) | about an hour on two cores |
 | `make layout` | draws `vco_core` and `cap_bank` in Magic into `build/layout/` | seconds |
 | `make extracted` | extracts the drawn core with `signoff extract` and merges its fingers into `build/merged/vco_core.spice` | about 15 s |
