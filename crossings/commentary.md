@@ -17,3 +17,12 @@ The tuning range is covered at all four corners. Its tightest cases are the high
 `ff_passives_wcs` (6.573 GHz, 0.7 % above 6.53 GHz), fast MOS with the MIM at its high end, and
 the lowest at `ss_passives_bcs` (6.219 GHz, 0.8 % below 6.27 GHz), slow MOS with the MIM at its
 low end.
+
+The loop model misses the crossover limit of 2.8 MHz at all four corners, and `fast_hot_low` also
+misses 55° of margin. Each corner's lowest crossover, and the margin at `fast_hot_low`, comes from
+the detector's slope about 40 ps below the lock point, where the slope is 0.57 to 0.76 times its
+value at lock, at the tuning voltage with the lowest K_vco. At the lock point's slope alone the four corners give 60.89°, 57.09°, 58.18° and
+60.24° with crossovers of 3.033, 2.994, 3.521 and 3.422 MHz (`slow_cold`, `fast_hot_low`,
+`ss_passives_bcs`, `ff_passives_wcs`), which meet the limits. The cause and the planned change to
+the detector are in `doc/notes/loop-detector-slope-window.md`. The jitter row is judged at typ
+alone, so it is listed here without a result.

@@ -1,0 +1,56 @@
+# Loop crossover over the detector's slope window
+
+## What failed
+
+The model bench now judges the phase margin and the crossover over the detector's slope within
+±50 ps of the lock point, as well as over the lock range and both ends of K_vco. With that window
+the crossover falls below the specification's 2.8 MHz at typ and at all four crossing corners
+(model on the extracted core's measurements, runs listed below). The margin stays above 55° at
+every case except `fast_hot_low`, where it falls to 53.26°.
+
+| corner | run folder | pm_deg | bw_mhz | slope in the window (µA) | slope at lock (µA) |
+|---|---|---|---|---|---|
+| typ | `build/model_typ` | 58.82 | 2.584 | 264.9 to 418.0 | 418.0 |
+| slow_cold | `build/crossings/model.slow_cold` | 60.89 | 2.27 | 252.6 to 346.3 | 346.3 |
+| ss_passives_bcs | `build/crossings/model.ss_passives_bcs` | 57.81 | 2.758 | 300.8 to 396.7 | 396.7 |
+| ff_passives_wcs | `build/crossings/model.ff_passives_wcs` | 59.03 | 2.206 | 217.1 to 393.6 | 351.4 |
+
+At each corner the lowest crossover comes from the chord 36 to 42 ps below the lock point, at the
+band and tuning voltage with the lowest K_vco.
+
+## Cause
+
+The detector's slope peaks at the lock point, because a short pulse cuts off the pump's turn-on
+transient and the cut gate is slower when both inputs switch together. The filter is centred on
+the peak, so any static error moves the loop onto a slope that is 0.57 to 0.76 times the one it
+was designed for. Mismatch moves the lock point by up to about 41 ps at 3 σ, and the
+specification allows 50 ps.
+
+## Fix
+
+The detector's slope must swing by at most 1.15 to 1 within ±50 ps of lock, with the filter
+centred on the middle of that swing. This is a change to the PFD and the pump, and it is not made
+here. Until then `phase_margin` and `loop_bandwidth` stand in `signoff/pending`.
+
+## How the window is measured
+
+The model bench places fb in two decks of its own. The far deck (fb at −100 and +120 ps behind ref)
+brackets the lock point and serves the latency. The near deck places fb at −50, −30, −10, +10,
++30 and +50 ps around that estimate, four periods each with the first left out. If the fitted lock
+point misses the estimate by more than 10 ps, the near deck is placed again. The gain at lock is
+the slope across the two placements either side of it, and each chord between neighbouring near
+placements whose middle lies within 50 ps of the lock point is a slope case. Every slope case
+runs the model over the lock range of every band that can hold lock, and `pm_deg` and `bw_mhz`
+are the worst over all of them. The K_vco figures (`pm_kvco_min_deg` and the others) stay at the
+slope at lock. The loop bench keeps its own eight placements, because its settling run reads the
+charge curve from them.
+
+A chord reads the mean slope over its 20 ps, so a narrow peak shows a little lower than a fitted
+tangent would give.
+
+The two decks hold 32 periods, as many as the loop bench's eight placements, which the model bench
+ran before. On the typ corner's files (`build/model_typ`), run one after the other from a script
+outside the project, the loop bench's deck took 184 s of CPU and the model's two decks 170 s
+(44 s far, 126 s near). Inside the typ model run, with three other simulations on the machine,
+they took 217 s. The loop bench's deck took 81 s when it was last timed (`doc/notes/ci-cpu-budget.md`),
+so the machine was slower during these runs, and only the side-by-side figures compare.
