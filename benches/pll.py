@@ -384,7 +384,7 @@ class Bench:
             charges.append(lockmeas.window_mean(time, current, *window) * T_REF)
             moments.append(lockmeas.window_mean(time, (time - edge) * current, *window) * T_REF)
 
-        # mean of each placement
+        # average each placement
         table = []
         for lag in placements:
             near = [(placed, charge) for placed, charge in zip(lags, charges) if abs(placed - lag) < 10e-12]
@@ -872,7 +872,7 @@ def run_model(bench):
     latency = preview["div_delay"] + pump_latency
     log(f"latency: divider {preview['div_delay'] * 1e12:.0f} ps and detector to charge {pump_latency * 1e12:.0f} ps")
 
-    # lock range cases at the lock point's slope and at each chord within the window
+    # judge the lock range at the lock point's slope and at each chord within the window
     slope_cases = [("slope at lock", gain)]
     slope_cases += [(f"slope {(middle - offset) * 1e12:+.0f} ps from lock", slope) for middle, slope in chords]
     groups, cases_by_slope = [], {}
@@ -891,7 +891,7 @@ def run_model(bench):
     every = [(f"{label}, {case[0]}", *case[1:]) for label, cases in cases_by_slope.items() for case in cases]
     by_label = {case[0]: case for case in every}
 
-    # margin and crossover at both K_vco ends at the lock point's slope
+    # report both K_vco ends at the lock point's slope
     cases = cases_by_slope["slope at lock"]
     low_k = min(cases, key=lambda case: case[4])
     high_k = max(cases, key=lambda case: case[4])

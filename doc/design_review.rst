@@ -432,6 +432,19 @@ finding 24 of the third review, L2 finding 25 and L6 finding 30.
      - The preset is the one whose last 20 cycles in the model stay closest to lock
        (``doc/notes/loop-settling-run.md``).
      - ``loop`` bench in the same CI run: 13.64, 4.28 and 25.12 ps at typ, slow and fast.
+   * - L9
+     - The detector's slope peaks at the lock point, and mismatch can move the lock point by up
+       to about 41 ps. Judged over the slope within ±50 ps of lock, the crossover falls to
+       2.584 MHz at typ and 2.233 MHz at fast, and to 1.861 to 2.758 MHz at the four crossing
+       corners, where ``fast_hot_low`` also gives 53.21° of margin.
+     - serious
+     - The model bench judges margin and crossover over the detector's slope within ±50 ps of
+       lock as well as over the lock range and K_vco, with placements of its own, and runs at
+       the crossing corners. The detector's slope is to swing by at most 1.15 to 1 within that
+       window, a change to the PFD and pump that is not made yet, so ``loop_bandwidth`` stands in
+       ``signoff/pending`` (``doc/notes/loop-detector-slope-window.md``).
+     - ``model`` bench at typ, slow and fast and ``make crossings`` (``doc/crossings.md``).
+       ``tests/test_pll_slopes.py``.
 
 Cases of the logic's own reading
 --------------------------------

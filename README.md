@@ -86,7 +86,7 @@ loop's own response and counts 320 cycles at every corner (`doc/notes/loop-count
 The reference is placed 0.5 ns ahead of fb within the same run, and the preset vtune is the one
 whose last 20 cycles stay closest to lock in the model (`doc/notes/ci-cpu-budget.md`,
 `doc/notes/loop-settling-run.md`).
-In the CI run above the model meets the plan's 57° of margin and its 3.0 to 4.9 MHz crossover at every corner and both K_vco ends, at the detector's slope at lock. The model bench now also judges both over the detector's slope within ±50 ps of the lock point, and the crossover then misses 2.8 MHz (`doc/notes/loop-detector-slope-window.md`). The stretch row on c0 is missed. The 1/f³ corner is set by
+In the CI run above the model meets the plan's 57° of margin and its 3.0 to 4.9 MHz crossover at every corner and both K_vco ends, at the detector's slope at lock. The model bench now also judges both over the detector's slope within ±50 ps of the lock point, and the crossover then falls to 2.584 MHz at typ and 2.233 MHz at fast, below the 2.8 MHz limit (`doc/notes/loop-detector-slope-window.md`). The stretch row on c0 is missed. The 1/f³ corner is set by
 the flicker of the tail mirror and the bias block, which the tail gate's filter holds back
 (`doc/notes/pn-tail-flicker.md`). The jitter estimate by source is in `doc/phase_noise.png`. The
 crossing corners outside CI are in `doc/crossings.md`.

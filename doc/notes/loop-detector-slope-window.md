@@ -4,19 +4,24 @@
 
 The model bench now judges the phase margin and the crossover over the detector's slope within
 ±50 ps of the lock point, as well as over the lock range and both ends of K_vco. With that window
-the crossover falls below the specification's 2.8 MHz at typ and at all four crossing corners
-(model on the extracted core's measurements, runs listed below). The margin stays above 55° at
-every case except `fast_hot_low`, where it falls to 53.26°.
+the crossover falls below the specification's 2.8 MHz at typ, at fast and at all four crossing
+corners, and reaches 2.813 MHz at slow (model on the extracted core's measurements). The margin
+stays above 55° everywhere except `fast_hot_low` (53.21°), and fast (55.83°) misses the design
+target of 57°.
 
-| corner | run folder | pm_deg | bw_mhz | slope in the window (µA) | slope at lock (µA) |
+| corner | run folder | pm_deg | bw_mhz | slope in the window (µA) | at lock: margin, crossover |
 |---|---|---|---|---|---|
-| typ | `build/model_typ` | 58.82 | 2.584 | 264.9 to 418.0 | 418.0 |
-| slow_cold | `build/crossings/model.slow_cold` | 60.89 | 2.27 | 252.6 to 346.3 | 346.3 |
-| ss_passives_bcs | `build/crossings/model.ss_passives_bcs` | 57.81 | 2.758 | 300.8 to 396.7 | 396.7 |
-| ff_passives_wcs | `build/crossings/model.ff_passives_wcs` | 59.03 | 2.206 | 217.1 to 393.6 | 351.4 |
+| typ | `build/model_typ` | 58.82 | 2.584 | 264.9 to 418.0 | 58.82°, 4.613 MHz |
+| slow | `build/model_slow` | 58.3 | 2.813 | 247.5 to 332.0 | 58.30°, 4.649 MHz |
+| fast | `build/model_fast` | 55.83 | 2.233 | 275.6 to 458.8 | 58.31°, 3.475 MHz |
+| slow_cold | `build/crossings/model.slow_cold` | 60.89 | 2.27 | 252.6 to 346.3 | 60.89°, 3.033 MHz |
+| fast_hot_low | `build/crossings/model.fast_hot_low` | 53.21 | 1.861 | 232.0 to 452.8 | 57.09°, 2.994 MHz |
+| ss_passives_bcs | `build/crossings/model.ss_passives_bcs` | 57.81 | 2.758 | 300.8 to 396.7 | 58.18°, 3.521 MHz |
+| ff_passives_wcs | `build/crossings/model.ff_passives_wcs` | 59.03 | 2.206 | 217.1 to 393.6 | 60.24°, 3.422 MHz |
 
-At each corner the lowest crossover comes from the chord 36 to 42 ps below the lock point, at the
-band and tuning voltage with the lowest K_vco.
+At every corner the lowest crossover comes from the chord 36 to 42 ps below the lock point, at
+the band and tuning voltage with the lowest K_vco. The last CI run, which judged the slope at lock
+alone, gave 58.9°, 58.19° and 58.3° and 4.572, 4.68 and 3.389 MHz at typ, slow and fast.
 
 ## Cause
 
@@ -30,7 +35,7 @@ specification allows 50 ps.
 
 The detector's slope must swing by at most 1.15 to 1 within ±50 ps of lock, with the filter
 centred on the middle of that swing. This is a change to the PFD and the pump, and it is not made
-here. Until then `phase_margin` and `loop_bandwidth` stand in `signoff/pending`.
+here. Until then `loop_bandwidth` stands in `signoff/pending`.
 
 ## How the window is measured
 
