@@ -86,7 +86,7 @@ loop's own response and counts 320 cycles at every corner (`doc/notes/loop-count
 The reference is placed 0.5 ns ahead of fb within the same run, and the preset vtune is the one
 whose last 20 cycles stay closest to lock in the model (`doc/notes/ci-cpu-budget.md`,
 `doc/notes/loop-settling-run.md`).
-The model meets the plan's 57° of margin and its 3.0 to 4.9 MHz crossover at every corner and both K_vco ends. The stretch row on c0 is missed. The 1/f³ corner is set by
+In the CI run above the model meets the plan's 57° of margin and its 3.0 to 4.9 MHz crossover at every corner and both K_vco ends, at the detector's slope at lock. The model bench now also judges both over the detector's slope within ±50 ps of the lock point, and the crossover then falls to 2.584 MHz at typ and 2.233 MHz at fast, below the 2.8 MHz limit (`doc/notes/loop-detector-slope-window.md`). The stretch row on c0 is missed. The 1/f³ corner is set by
 the flicker of the tail mirror and the bias block, which the tail gate's filter holds back
 (`doc/notes/pn-tail-flicker.md`). The jitter estimate by source is in `doc/phase_noise.png`. The
 crossing corners outside CI are in `doc/crossings.md`.
@@ -130,7 +130,7 @@ with other simulations going, so an idle machine is faster.
 | `make noise-corners` | runs the pn bench and the model's jitter at every corner (CI runs them where a row judges them) | about 2 h |
 | `make flow` | runs the logic through the kit's OpenROAD flow and prints its violations and slack (`doc/notes/logic-flow.md`) | about 4 min on two cores |
 | `make pn-checks` | runs the pn bench at typ and slow with its checks of c0 (a steady current, and kicks in opposition), which CI leaves out | about 40 min |
-| `make crossings` | runs the bias, vco, div and pump benches at the crossing corners and writes `doc/crossings.md` | about 1.5 h (not timed in this release) |
+| `make crossings` | runs the bias, vco, div, pump and model benches at the crossing corners and writes `doc/crossings.md` | about 2.5 h (not timed in this release) |
 | `make freqstep` | runs the transistor loop on a frequency step from the window's bottom end at slow against the models, outside CI (`doc/notes/loop-frequency-step.md`) | about an hour on two cores |
 | `make layout` | draws `vco_core` and `cap_bank` in Magic into `build/layout/` | seconds |
 | `make extracted` | extracts the drawn core with `signoff extract` and merges its fingers into `build/merged/vco_core.spice` | about 15 s |
