@@ -38,6 +38,14 @@ RIPPLE_STEP = 1 / F_VCO / 25
 RIPPLE_CYCLES = 10
 RIPPLE_WINDOW = 4
 
+# detector slope near lock
+SLOPE_LAGS = tuple(lag * 1e-12 for lag in (-120, -100, *range(-80, 81, 10), 100, 120))
+SLOPE_PERIODS = 2
+SLOPE_SPLIT = 10
+SLOPE_HALF_SPAN = 10e-12
+SLOPE_OFFSETS = (30e-12, 50e-12)
+SLOPE_STEP = 10e-12
+
 TSPC_FLOPS = ("xfb2", "xfb3", "xmon1", "xmon2", "xlog")
 CELLS = ("bias", "pfd", "cp", "lpf", "tspc_div2", "vco_core", "cml_div2", "outbuf", "sg13g2_inv_2", "sg13g2_dfrbp_1")
 RECEIVER = "sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"
@@ -316,6 +324,64 @@ def static_error(bench):
     return error, gain
 
 
+def slope_jobs(bench, skew):
+    """PFD, pump and filter at mid-window without the oscillator, fb stepped through SLOPE_LAGS.
+
+    Each lag is held for SLOPE_PERIODS periods, of which the first is left out. The sweep is
+    split into two decks that run side by side.
+    """
+    jobs = []
+    halves = (SLOPE_LAGS[:SLOPE_SPLIT], SLOPE_LAGS[SLOPE_SPLIT:])
+    for part, lags in enumerate(halves):
+        name = f"slope_{part}"
+        placed = [lag for lag in lags for _ in range(SLOPE_PERIODS)]
+        shifts = [skew - lag for lag in placed] + [skew - placed[-1]]
+        stop = CLOCK_START + len(placed) * T_REF + 1e-9
+        body = [*bench.supplies(), *bench.clocks(shifts), *bench.loop_parts(bench.points["mid"], False)]
+        vectors = ["v(ref_pfd)", "v(fb)", "i(vprobe)"]
+        jobs.append((name, body, [
+            "save " + " ".join(vectors),
+            f"tran 1p {stop:.6e} 0 {ERROR_STEP:.4e}",
+            f"wrdata {bench.folder / name}.txt " + " ".join(vectors),
+        ]))
+    return jobs
+
+
+def slope_figures(bench):
+    """Slope of charge against fb lag at and around the lock point, from the slope decks."""
+    lags, charges = [], []
+    halves = (SLOPE_LAGS[:SLOPE_SPLIT], SLOPE_LAGS[SLOPE_SPLIT:])
+    for part, placed in enumerate(halves):
+        waves = read_wrdata(bench.folder / f"slope_{part}.txt", ["ref", "fb", "iprobe"])
+        time, ref = waves["ref"]
+
+        # leave out the first period of every placement
+        for index in range(len(placed)):
+            first = index * SLOPE_PERIODS + 1
+            lag, charge = spur.edge_charge(time, ref, waves["fb"][1], waves["iprobe"][1], bench.vdd, first, SLOPE_PERIODS - 1)
+            log(f"slope: fb {lag * 1e12:+.1f} ps from ref gives {charge * 1e15:+.3f} fC a period")
+            lags.append(lag)
+            charges.append(charge)
+
+    # slopes at the lock point and around it
+    curve = spur.ChargeCurve(lags, charges)
+    lock = curve.lock_lag()
+    around = np.arange(-SLOPE_OFFSETS[-1], SLOPE_OFFSETS[-1] + 1e-13, SLOPE_STEP)
+    slopes = [curve.slope(lock + offset, SLOPE_HALF_SPAN) for offset in around]
+    for offset, value in zip(around, slopes):
+        log(f"slope: {value * 1e6:.1f} uA at {offset * 1e12:+.0f} ps from the lock point")
+    far = curve.end_slopes()
+    log(f"slope: {far[0] * 1e6:.1f} uA and {far[1] * 1e6:.1f} uA between the two outermost placements at each end")
+
+    figure("slope_lock_lag_ps", lock * 1e12)
+    figure("slope_lock_ua", curve.slope(lock, SLOPE_HALF_SPAN) * 1e6, 1)
+    for offset in SLOPE_OFFSETS:
+        figure(f"slope_m{offset * 1e12:.0f}_ua", curve.slope(lock - offset, SLOPE_HALF_SPAN) * 1e6, 1)
+        figure(f"slope_p{offset * 1e12:.0f}_ua", curve.slope(lock + offset, SLOPE_HALF_SPAN) * 1e6, 1)
+    figure("slope_far_ua", 0.5 * sum(far) * 1e6, 1)
+    figure("slope_swing", max(slopes) / min(slopes), 3)
+
+
 def main():
     bench = Bench()
     sample = bench.seed != ""
@@ -383,6 +449,12 @@ def main():
     error, gain = static_error(bench)
     figure("detector_gain_ua", gain * 1e6, 1)
     figure("abs_phase_error_ps", abs(error) * 1e12)
+
+    # detector slope near lock
+    spent = sum(bench.costs)
+    bench.parallel(slope_jobs(bench, skew))
+    log(f"slope decks: {sum(bench.costs) - spent:.0f} s of CPU")
+    slope_figures(bench)
     log(f"{sum(bench.costs):.0f} s of CPU in {len(bench.costs)} ngspice runs")
 
 

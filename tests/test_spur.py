@@ -249,3 +249,25 @@ def test_flat_or_short_record_fails():
     time, value = sine(1e-4, cycles=2)
     with pytest.raises(WaveformError):
         spur.fourier_amplitude(time, value, F_REF, cycles=4)
+
+
+def test_charge_curve_of_a_bent_detector():
+    lags = np.arange(-120e-12, 121e-12, 10e-12)
+    charges = 250e-6 * (lags - 5e-12) + 100e-6 * 20e-12 * np.tanh((lags - 5e-12) / 20e-12)
+    curve = spur.ChargeCurve(lags[::-1], charges[::-1])
+    assert curve.lock_lag() == pytest.approx(5e-12, abs=0.1e-12)
+    assert curve.slope(5e-12, 10e-12) == pytest.approx(250e-6 + 100e-6 * math.tanh(0.5) / 0.5, rel=0.02)
+    assert curve.slope(85e-12, 10e-12) == pytest.approx(250e-6, rel=0.01)
+    low, high = curve.end_slopes()
+    assert low == pytest.approx(250e-6, rel=0.01) and high == pytest.approx(250e-6, rel=0.01)
+
+
+def test_charge_curve_refuses_what_it_cannot_judge():
+    lags = np.arange(-40e-12, 41e-12, 10e-12)
+    curve = spur.ChargeCurve(lags, 250e-6 * lags)
+    with pytest.raises(WaveformError, match="not inside"):
+        curve.slope(35e-12, 10e-12)
+    with pytest.raises(WaveformError, match="crosses zero"):
+        spur.ChargeCurve(lags, 250e-6 * (np.abs(lags) - 15e-12)).lock_lag()
+    with pytest.raises(WaveformError, match="four or more"):
+        spur.ChargeCurve(lags[:3], lags[:3])

@@ -211,3 +211,43 @@ def pulses(time, up, down, level):
         "dn": dn_fall - dn_rise,
         "overlap": min(up_fall, dn_fall) - max(up_rise, dn_rise),
     }
+
+
+class ChargeCurve:
+    """Net charge a period against fb lag, from placements of fb at a series of lags."""
+
+    def __init__(self, lags, charges):
+        lags = np.asarray(lags, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+        if lags.ndim != 1 or lags.shape != charges.shape or lags.size < 4:
+            raise WaveformError("the charge curve needs four or more (lag, charge) pairs")
+        if not (np.all(np.isfinite(lags)) and np.all(np.isfinite(charges))):
+            raise WaveformError("non-finite lag or charge")
+        order = np.argsort(lags)
+        self.lags, self.charges = lags[order], charges[order]
+        if np.any(np.diff(self.lags) < 1e-12):
+            raise WaveformError("two placements lie within 1 ps of each other")
+
+    def lock_lag(self):
+        """Lag at which the net charge crosses zero, rising; there must be exactly one crossing."""
+        rising = np.nonzero((self.charges[:-1] < 0) & (self.charges[1:] >= 0))[0]
+        falling = np.nonzero((self.charges[:-1] >= 0) & (self.charges[1:] < 0))[0]
+        if rising.size != 1 or falling.size != 0:
+            raise WaveformError(f"the charge crosses zero {rising.size} times upwards and {falling.size} times downwards")
+        low = rising[0]
+        lag_a, lag_b = self.lags[low], self.lags[low + 1]
+        charge_a, charge_b = self.charges[low], self.charges[low + 1]
+        return float(lag_a - charge_a * (lag_b - lag_a) / (charge_b - charge_a))
+
+    def slope(self, lag, half_span):
+        """Charge a period per second of lag, from the curve `half_span` either side of `lag`."""
+        low, high = lag - half_span, lag + half_span
+        if half_span <= 0 or low < self.lags[0] or high > self.lags[-1]:
+            raise WaveformError(f"{low * 1e12:+.1f} to {high * 1e12:+.1f} ps is not inside the placements")
+        return float((np.interp(high, self.lags, self.charges) - np.interp(low, self.lags, self.charges)) / (high - low))
+
+    def end_slopes(self):
+        """Slopes between the two outermost placements at each end, as (lowest lags, highest lags)."""
+        lags, charges = self.lags, self.charges
+        return (float((charges[1] - charges[0]) / (lags[1] - lags[0])),
+                float((charges[-1] - charges[-2]) / (lags[-1] - lags[-2])))
