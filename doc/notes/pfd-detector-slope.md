@@ -14,11 +14,13 @@ of picoseconds, so the loop's gain would move with it.
 
 The UP pulse at lock was about 100 ps wide and the DN pulse about 180 ps. Both were cut off
 during the pump's turn-on, where the current first feeds through and then overshoots, so a
-change of width near lock carried more than the pump's current. The kit NAND that started the
-cut is also slower when both inputs switch together than when one of them comes last.
+change of width near lock carried more than the pump's current. The design review also found
+the kit NAND that started the cut 5 to 8 ps slower when both inputs switch together. That delay
+was not measured again here, and the symmetric cut gate was not tried apart from the other
+changes.
 
-The pump itself bends the curve as well, and the PFD cannot remove that part. With pulses of
-150 ps and longer, the slope with fb leading is 4 to 20 % above the slope with ref leading (for
+The pump itself bends the curve as well, and the PFD cannot remove that part. At typ, with
+pulses of 150 ps and longer, the slope with fb leading is 4 to 20 % above the slope with ref leading (for
 example 296.8 µA at −30 ps against 280.2 µA at +30 ps at typ), and it falls to about 160 µA
 between −100 and −120 ps. The pump's cascode nodes (cp and cn) are still moving 200 ps after a
 switch turns on (hand run of attempt 4 below with those nodes saved), so the later switch turns
@@ -59,31 +61,33 @@ drivers were kept as they were.
 
 ## Result at the corners
 
-The kept design (attempt 8) meets the swing at typ only (`pump` bench, schematic, runs
+The kept design (attempt 8) meets the swing at typ and fast but not at slow (`pump` bench, schematic, runs
 `build/slope_after_typ`, `build/slope_after_slow` and `build/slope_after_fast`). The slow
 corner's longer pulse moves the peak to 10 ps before the lock point, and the pump's ref-leading
 side stays near 223 µA. The row stays pending in `signoff/pending`.
 
 | figure | typ before | typ after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
-| slope_lock_lag_ps | −1.52 | −5.31 | 0.11 | 0.25 | −7.35 | FASTLAG |
-| slope_lock_ua | 405.8 | 267.4 | 362.6 | 258.0 | 448.4 | FASTLOCK |
-| slope_m30_ua | 312.0 | 296.8 | 309.4 | 243.1 | 327.6 | FASTM30 |
-| slope_p30_ua | 363.2 | 280.2 | 302.4 | 222.6 | 406.5 | FASTP30 |
-| slope_m50_ua | 318.7 | 264.2 | 253.9 | 207.7 | 338.9 | FASTM50 |
-| slope_p50_ua | 299.5 | 268.7 | 272.9 | 227.0 | 328.3 | FASTP50 |
-| slope_far_ua | 207.8 | 198.9 | 185.0 | 173.0 | 233.5 | FASTFAR |
-| slope_swing | 1.355 | 1.146 | 1.483 | 1.334 | 1.408 | FASTSWING |
-| reset_pulse_ps | 99.5 | 170.7 | 139.0 | 251.8 | 76.9 | FASTRESET |
-| dn_width_ps | 177.5 | 242.6 | 245.0 | 348.7 | 133.9 | FASTDN |
-| spur_dbc | −69.86 | −64.95 | −67.10 | −62.45 | −65.81 | FASTSPUR |
-| power_pfd_mw | 0.138 | 0.149 | 0.121 | 0.132 | 0.159 | FASTPOWER |
-| abs_phase_error_ps | 0.79 | 2.01 | 4.26 | 4.02 | 5.67 | FASTERR |
+| slope_lock_lag_ps | −1.52 | −5.31 | 0.11 | 0.25 | −7.35 | −10.07 |
+| slope_lock_ua | 405.8 | 267.4 | 362.6 | 258.0 | 448.4 | 323.9 |
+| slope_m30_ua | 312.0 | 296.8 | 309.4 | 243.1 | 327.6 | 301.2 |
+| slope_p30_ua | 363.2 | 280.2 | 302.4 | 222.6 | 406.5 | 332.5 |
+| slope_m50_ua | 318.7 | 264.2 | 253.9 | 207.7 | 338.9 | 322.1 |
+| slope_p50_ua | 299.5 | 268.7 | 272.9 | 227.0 | 328.3 | 301.4 |
+| slope_far_ua | 207.8 | 198.9 | 185.0 | 173.0 | 233.5 | 230.5 |
+| slope_swing | 1.355 | 1.146 | 1.483 | 1.334 | 1.408 | 1.121 |
+| reset_pulse_ps | 99.5 | 170.7 | 139.0 | 251.8 | 76.9 | 122.2 |
+| dn_width_ps | 177.5 | 242.6 | 245.0 | 348.7 | 133.9 | 176.0 |
+| spur_dbc | −69.86 | −64.95 | −67.10 | −62.45 | −65.81 | −63.69 |
+| power_pfd_mw | 0.138 | 0.149 | 0.121 | 0.132 | 0.159 | 0.169 |
+| abs_phase_error_ps | 0.79 | 2.01 | 4.26 | 4.02 | 5.67 | 8.59 |
 
 The before run at typ held each lag for three periods, and every other run for two. The UP width
 equals the reset pulse. The pump's noise grows with the time both currents are on, so it grows
 by about the ratio of the reset pulses (1.7 at typ). The slope decks cost 245 s of CPU at typ and
-241 s at slow, out of 733 and 678 s for the whole bench.
+241 s at slow and 196 s at fast, out of 733, 678 and 610 s for the whole bench. The lock point
+at fast moved from −7.35 to −10.07 ps and the static error there from 5.67 to 8.59 ps, and
+the up-side trim was not retuned for the new cut.
 
 ## Pump
 
