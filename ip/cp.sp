@@ -18,17 +18,17 @@ xmncn vcn vcn vss vss sg13_lv_nmos w=0.8u l=0.5u ng=1 ad=0.272p as=0.272p pd=2.2
 xmncp vcp i_ref vss vss sg13_lv_nmos w=5u l=1u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u $ 25 uA for vcp
 xmpcp vcp vcp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ narrow diode sets the source drain near 0.15 V
 
-* down current, 5 units
-xmndn sn i_ref vss vss sg13_lv_nmos w=50u l=1u ng=20 ad=8.5p as=9.35p pd=56.8u ps=62.48u $ 250 uA, 5x the input unit, so R and its noise are low beside C2
-xmndnc cn vcn sn vss sg13_lv_nmos w=50u l=0.25u ng=20 ad=8.5p as=9.35p pd=56.8u ps=62.48u $ cascode
-xmndnsw dno dn cn vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.4p as=4.08p pd=23.4u ps=28.08u $ steering switch, about 40 mV on, narrow for a small output capacitance
-xmndnd dump dnb cn vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.4p as=4.08p pd=23.4u ps=28.08u $ steering switch to dump
+* down current, 7 units
+xmndn sn i_ref vss vss sg13_lv_nmos w=70u l=1u ng=28 ad=11.9p as=12.75p pd=79.52u ps=85.2u $ 350 uA, 7x the input unit, for the loop gain with a flat detector slope
+xmndnc cn vcn sn vss sg13_lv_nmos w=70u l=0.25u ng=28 ad=11.9p as=12.75p pd=79.52u ps=85.2u $ cascode
+xmndnsw dno dn cn vss sg13_lv_nmos w=28u l=0.13u ng=14 ad=4.76p as=5.44p pd=32.76u ps=37.44u $ steering switch, about 40 mV on, narrow for a small output capacitance
+xmndnd dump dnb cn vss sg13_lv_nmos w=28u l=0.13u ng=14 ad=4.76p as=5.44p pd=32.76u ps=37.44u $ steering switch to dump
 
-* up current, 5 units
-xmpup sp vp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ 250 uA at low overdrive for headroom
-xmpupc cp vcp sp vdd sg13_lv_pmos w=40u l=0.25u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ cascode
-xmpupsw upo upb cp vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ steering switch
-xmpupd dump up cp vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ steering switch to dump
+* up current, 7 units
+xmpup sp vp vdd vdd sg13_lv_pmos w=56u l=0.5u ng=14 ad=9.52p as=10.88p pd=60.76u ps=69.44u $ 350 uA at low overdrive for headroom
+xmpupc cp vcp sp vdd sg13_lv_pmos w=56u l=0.25u ng=14 ad=9.52p as=10.88p pd=60.76u ps=69.44u $ cascode
+xmpupsw upo upb cp vdd sg13_lv_pmos w=56u l=0.13u ng=14 ad=9.52p as=10.88p pd=60.76u ps=69.44u $ steering switch
+xmpupd dump up cp vdd sg13_lv_pmos w=56u l=0.13u ng=14 ad=9.52p as=10.88p pd=60.76u ps=69.44u $ steering switch to dump
 
 * replica, one unit each side, switches on
 xmprep rsp vp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u $ one unit of the up source
@@ -82,6 +82,6 @@ xcdump dump vss cap_cmim w=54.7u l=54.7u $ 4.5 pF, takes the idle source's 120 t
 * disable
 * cp_en opens the output path only, so the sources and the equaliser stay settled
 * and the first pulse after enable already has the full, matched current.
-xmpen out enb upo vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=6.8p as=8.16p pd=43.4u ps=52.08u $ as the up switch, 25 mV on
-xmnen out cp_en dno vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.4p as=4.08p pd=23.4u ps=28.08u $ as the down switch
+xmpen out enb upo vdd sg13_lv_pmos w=56u l=0.13u ng=14 ad=9.52p as=10.88p pd=60.76u ps=69.44u $ as the up switch, 25 mV on
+xmnen out cp_en dno vss sg13_lv_nmos w=28u l=0.13u ng=14 ad=4.76p as=5.44p pd=32.76u ps=37.44u $ as the down switch
 .ends cp
