@@ -59,8 +59,8 @@ xeqptail eqps vpb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.6
 
 * The zero must stay below the loop's crossover (4 to 24 MHz over corners and window). At
 * 2 kOhm it sat above it, and the loop rang with 22 to 30 degrees of margin.
-xrzero vp vz vss rppd w=1u l=30.7u b=0 $ 8 kOhm, zero near 5 MHz
-xczero vz vdd cap_cmim w=51.6u l=51.6u $ 4 pF
+xrzero vp vz vss rppd w=1u l=23u b=0 $ 6 kOhm, zero near 5 MHz
+xczero vz vdd cap_cmim w=59.4u l=59.4u $ 5.3 pF
 
 * hold dump at the output voltage
 * While one side drives the output, the other side's idle current runs into dump. The
