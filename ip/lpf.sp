@@ -2,7 +2,7 @@
 .subckt lpf in out hold v_mid vdd vss
 
 * zero and integrating capacitor
-xrz in nz vss rppd w=1u l=15.3u b=0 $ 4.0 kOhm, with the detector's gain of about 1.5 I_cp for 4 MHz
+xrz in nz vss rppd w=1u l=15.3u b=0 $ 4.0 kOhm, for 4 MHz with a detector slope of about 400 uA
 xc1 nz vss cap_cmim w=182.5u l=182.5u $ 50 pF, zero near 0.8 MHz, a fifth of the crossover
 
 * ripple capacitor
