@@ -432,19 +432,6 @@ finding 24 of the third review, L2 finding 25 and L6 finding 30.
      - The preset is the one whose last 20 cycles in the model stay closest to lock
        (``doc/notes/loop-settling-run.md``).
      - ``loop`` bench in the same CI run: 13.64, 4.28 and 25.12 ps at typ, slow and fast.
-   * - L9
-     - The detector's slope peaks at the lock point, and mismatch can move the lock point by up
-       to about 41 ps. Judged over the slope within ±50 ps of lock, the crossover falls to
-       2.584 MHz at typ and 2.233 MHz at fast, and to 1.861 to 2.758 MHz at the four crossing
-       corners, where ``fast_hot_low`` also gives 53.21° of margin.
-     - serious
-     - The model bench judges margin and crossover over the detector's slope within ±50 ps of
-       lock as well as over the lock range and K_vco, with placements of its own, and runs at
-       the crossing corners. The detector's slope is to swing by at most 1.15 to 1 within that
-       window, a change to the PFD and pump that is not made yet, so ``loop_bandwidth`` stands in
-       ``signoff/pending`` (``doc/notes/loop-detector-slope-window.md``).
-     - ``model`` bench at typ, slow and fast and ``make crossings`` (``doc/crossings.md``).
-       ``tests/test_pll_slopes.py``.
 
 Cases of the logic's own reading
 --------------------------------
@@ -578,3 +565,110 @@ core (``doc/notes/loop-lost-reference.md``).
        error (0.00034 against 0.00033 % at typ). The run took 401.3 CPU-minutes, so the budget stays open
        in ``signoff/pending`` (``ci_time``) with the cost by bench and what further cuts would weaken.
 
+Findings of the fourth review: detector, pump and loop
+------------------------------------------------------
+
+These are findings 31 to 34, 38, 41 to 43, 45 and 50 of the fourth review. Unless a row says
+otherwise, the run is the clean-clone CI run of commit b473cf1 (pump bench on the schematic,
+model bench on the extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - With the pump's output held at lock, the detector's slope peaked at 409 / 335 / 433 µA
+       within ±20 ps of lock (typ / slow / fast) against 224 to 234 µA beyond ±140 ps at typ,
+       because a short pulse cut off the pump's turn-on and the kit NAND of the cut was slower
+       when both inputs switched together.
+     - serious
+     - Both outputs end on one cut from a hand-written NAND with two pull-down stacks in opposite
+       order, the flops are cleared by that cut, and the common pulse is set by 1.3 kΩ with
+       20 fF (``doc/notes/pfd-detector-slope.md``). The flat slope then needed the pump at seven
+       units (``doc/notes/loop-seven-unit-pump.md``).
+     - ``pump`` bench slope run at every corner: largest over smallest slope within ±50 ps of lock
+       1.134 / 1.197 / 1.166 (typ / slow / fast), slope at lock 414 / 337 / 492 µA and 259 / 223 /
+       309 µA beyond ±100 ps. The pulses at lock are 157 / 236 / 112 ps (UP) and 249 / 358 / 181 ps
+       (DN), and the spur is −61.75 / −58.45 / −64.24 dBc. ``detector_swing`` is a project row and
+       stands in ``signoff/pending`` at slow and fast, with eight attempts on the PFD and one on
+       the pump recorded.
+   * - 32
+     - The pump's equaliser had 26 / 22 / 30° of margin and rang near the loop's bandwidth; its
+       zero sat above its crossover.
+     - serious
+     - Zero near 5 MHz, below the crossover: 6 kΩ with 5.3 pF on vp
+       (``doc/notes/pump-equaliser-margin.md``, ``doc/notes/loop-seven-unit-pump.md``).
+     - ``pump`` bench, Tian's injections at both window ends, every corner: 59.1 / 61.8 / 57.7°, the
+       worse of the two ends. Project row
+       ``pump_eq_margin`` (at least 55°).
+   * - 33
+     - A 600 ps pairing delivered 56 to 65 % of the DC current's charge at the window's low end,
+       because the idle side drained the dump node; at the top end the idle current lifted it.
+     - serious
+     - 4.5 pF on the dump node and a buffer with 100 µA tails (``doc/notes/pump-dump-pairing.md``).
+       The node now holds, but the charge share is still short: the rest goes into the pump's
+       switch and output nodes while the output moves on C2.
+     - ``pump`` bench, 600 ps pairings of both signs at both window ends, every corner:
+       excursion 42.4 / 35.9 / 49.0 mV, share 53.7 / 57.2 / 50.3 %. ``pump_pairing_share`` stands in
+       ``signoff/pending`` with
+       three attempts.
+   * - 34
+     - The equaliser's and dump buffer's tails ran in triode, and the equaliser's crossover spread
+       2.5 times over the corners.
+     - moderate
+     - The spread is stated with its margin rather than removed: two working tails stay in
+       triode at slow, and the margin holds over the whole spread
+       (``doc/notes/pump-equaliser-margin.md``).
+     - Tail operating points (Vds, Vdsat, current) in the ``pump`` bench's log at both window
+       ends, every corner.
+   * - 38
+     - The PFD and dividers were over the plan's noise budget at typ.
+     - moderate
+     - The budget is restated for kit cells (finding 45). The longer common pulse adds pump
+       noise, which the jitter estimate carries.
+     - ``model`` bench jitter by source at typ (estimated): 0.308 ps in all, with the pump's share
+       139 fs against 96 fs before the longer pulse and the seven units, and the PFD's 210 fs.
+   * - 41
+     - A slope that swings by 1.67 to 1 near lock leaves no room in the crossover targets.
+     - serious
+     - As finding 31. The filter keeps 4.0 kΩ and 50 pF with the pump at seven units, which puts
+       the crossovers 4 % below the middle of the 3.0 to 4.9 MHz targets.
+     - As finding 31, and ``model`` bench margin and crossover over the slope window (finding 42).
+   * - 42
+     - The judging window rested on typical samples at the lock point alone, while mismatch moves
+       the lock point by up to about 41 ps at 3 σ.
+     - serious
+     - ``pm_deg`` and ``bw_mhz`` are the worst over the detector's slope within ±50 ps of the lock
+       point, from placements of the model's own, as well as over the lock range and both K_vco
+       ends (``doc/notes/loop-detector-slope-window.md``).
+     - ``model`` bench at every corner: ``pm_deg`` 58.08 / 57.55 / 57.43° and ``bw_mhz`` 3.018 /
+       2.992 / 2.804 MHz. The fast figure is 0.004 MHz above the limit, and slow and fast miss the
+       3.0 MHz target. ``tests/test_pll_slopes.py``.
+   * - 43
+     - 2 pF cannot hold the dump node within 70 mV through a 600 ps pulse at fast.
+     - serious
+     - 4.5 pF and the stronger buffer (finding 33).
+     - ``pump`` bench dump excursion at both window ends, every corner: 42.4 / 35.9 / 49.0 mV.
+       Project row
+       ``pump_dump_excursion`` (at most 70 mV).
+   * - 45
+     - The plan's −125 dBc/Hz for the PFD and dividers cannot be met with kit cells.
+     - serious
+     - The budget is what kit cells give, about −111.5 dBc/Hz in band, five times inside the
+       jitter limit. A hand-written PFD and reference path is a later step.
+     - ``model`` bench jitter by source at typ (estimated), as finding 38.
+   * - 50
+     - The loop was never judged at the crossing corners.
+     - serious
+     - The model bench is part of ``make crossings``, with the same targets and slope window as
+       the three corners.
+     - ``make crossings`` (``crossings/run.py --bench model``) on commit b473cf1, recorded in
+       ``doc/crossings.md``: margin 60.44 / 55.31 / 57.53 / 58.52° and crossover 2.499 / 2.274 /
+       3.055 / 2.676 MHz at ``slow_cold`` / ``fast_hot_low`` / ``ss_passives_bcs`` /
+       ``ff_passives_wcs``. The three crossover misses stand in ``signoff/pending``
+       (``crossing_loop_bandwidth``).

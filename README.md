@@ -31,8 +31,8 @@ of the loop, fed by the blocks' own measurements.
 The datasheet (`doc/datasheet.md`) gives every row at typ, slow and fast with the run that made
 it, the pins, the registers and the start-up as you see them from outside. The table below is its
 short form. Every figure comes from the extracted layout of the oscillator core and its bank,
-with the schematic of every other block (the coil is a model), in the clean-clone CI run
-(`signoff run signoff/kahti.toml`, through `.ci/run`). Phase noise, jitter, the 1/f³ corner and c0
+with the schematic of every other block (the coil is a model), in the clean-clone CI run of
+commit b473cf1 (`signoff run signoff/kahti.toml`, through `.ci/run`). Phase noise, jitter, the 1/f³ corner and c0
 are estimates from the ISF and `.noise`, because ngspice devices are silent in a transient.
 Margin, bandwidth, jitter and cold-start time come from the phase-domain model on the blocks'
 measured figures.
@@ -46,19 +46,19 @@ measured figures.
 | VCO phase noise at 1 MHz (estimated) | ≤ −102 dBc/Hz at slow | −112.0 dBc/Hz (slow) | `pn` | extracted core | met |
 | VCO 1/f³ corner (estimated, stretch) | < 500 kHz at typ | 193 kHz (typ) | `pn` | extracted core | met |
 | ISF c0 at the tank (stretch) | ≤ 0.05 at typ | 0.077 (typ) | `pn` | extracted core | missed |
-| Reference spur | ≤ −42 dBc | −65.8 dBc (fast) | `pump` | extracted core | met |
-| Static phase error under mismatch, 10 samples (stretch) | ≤ 50 ps | 26.1 ps (typ samples) | `pump` | extracted core | met |
-| Phase margin, sampled loop with latency, worst over the lock range and both K_vco ends | ≥ 55° | 58.2° (slow) | `model` | extracted core | met |
-| Loop bandwidth (open-loop crossover), farthest from 4 MHz | 2.8 to 5.2 MHz | 3.39 MHz (fast) | `model` | extracted core | met |
-| Integrated jitter, 10 kHz to 100 MHz (estimated) | ≤ 1.5 ps at typ | 0.29 ps (typ) | `model` | extracted core | met |
+| Reference spur | ≤ −42 dBc | −58.5 dBc (slow) | `pump` | extracted core | met |
+| Static phase error under mismatch, 10 samples (stretch) | ≤ 50 ps | 27.9 ps (typ samples) | `pump` | extracted core | met |
+| Phase margin, sampled loop with latency, worst over the lock range, both K_vco ends and the detector's slope within ±50 ps of lock | ≥ 55° | 57.4° (fast) | `model` | extracted core | met |
+| Loop bandwidth (open-loop crossover), farthest from 4 MHz over the same cases | 2.8 to 5.2 MHz | 2.804 MHz (fast) | `model` | extracted core | met |
+| Integrated jitter, 10 kHz to 100 MHz (estimated) | ≤ 1.5 ps at typ | 0.31 ps (typ) | `model` | extracted core | met |
 | Cold-start lock, band search included | ≤ 30 µs | 20.40 µs (fast) | `model` | extracted core | met |
-| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 13.6 ps (typ) | `loop` | extracted core | met |
-| Lock error at every corner | ≤ 50 ps | 25.1 ps (fast) | `loop` | extracted core | met |
+| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 2.7 ps (typ) | `loop` | extracted core | met |
+| Lock error at every corner | ≤ 50 ps | 4.7 ps (slow) | `loop` | extracted core | met |
 | VCO cycles over ten reference cycles, less 320 | 0 | 0 (every corner) | `loop` | extracted core | met |
 | First correction in the right direction | 1 | 1 (every corner) | `loop` | extracted core | met |
-| Model against transistors over the settling run | ≤ 20 % | 11.4 % (slow) | `loop` | extracted core | met |
-| Power of the locked loop | ≤ 36 mW at typ | 15.0 mW (typ) | `loop` | extracted core | met |
-| Lost reference flagged, transistor loop started in lock | ≤ 160 ns | 106.0 ns (slow) | `lostref` | extracted core | met |
+| Model against transistors over the settling run | ≤ 20 % | 10.7 % (slow) | `loop` | extracted core | met |
+| Power of the locked loop | ≤ 36 mW at typ | 15.3 mW (typ) | `loop` | extracted core | met |
+| Lost reference flagged, transistor loop started in lock | ≤ 160 ns | 106.1 ns (slow) | `lostref` | extracted core | met |
 | Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 33, 0 | `logic` | RTL | met |
 | Monitor accuracy and flag | ≤ 0.1 %, 1 window | 0.047 %, 1 window | `logic` | RTL | met |
 | Stuck band flagged | ≤ 30 µs | 17.60 µs (typical plant) | `logic` | RTL | met |
@@ -67,14 +67,21 @@ measured figures.
 | Bias amplifier offset at −40 and 125 °C (project row) | ≤ 5 mV | 1.04 mV (slow) | `bias` | extracted core | met |
 | Bias currents after en and a supply ramp (project row) | ≤ 2 % | 0.0004 % (fast) | `bias` | extracted core | met |
 | Bias start-up leg released (project row) | ≤ 0.5 µs | 0.065 µs | `bias` | extracted core | met |
+| Pump equaliser's margin at both window ends (project row) | ≥ 55° | 57.7° (fast) | `pump` | schematic | met |
+| Pump dump node's move in a 600 ps pairing (project row) | ≤ 70 mV | 49.0 mV (fast) | `pump` | schematic | met |
+| Charge of a 600 ps pairing against the DC current's (project row) | ≥ 90 % | 50.3 % (fast) | `pump` | schematic | missed, pending |
+| Detector slope's swing within ±50 ps of lock (project row) | ≤ 1.15 | 1.197 (slow) | `pump` | schematic | missed, pending |
 
 "Extracted core" means the merged extraction of the drawn oscillator core and band bank, with the
 schematic of every other block in the bench.
 
 The filter is second order: R of 4.0 kΩ in series with C1 of 50 pF, and a drawn C2 of 1.0 pF,
-with R3 of 2 kΩ into the varactors. The pump has five units of 50 µA. The detector's gain at lock
-is about 1.5 times the pump current, because the PFD's pulse widths move faster than the lag near
-lock, and the filter is centred on that measured gain (`doc/notes/loop-c2-drawn.md`). The model's
+with R3 of 2 kΩ into the varactors. The pump has seven units of 50 µA. Both PFD outputs end on
+one cut whose delay does not depend on which input came last, after a common pulse long enough
+for the pump's current to settle, so the detector's slope stays within about 1.2 to 1 of itself
+within ±50 ps of lock (`doc/notes/pfd-detector-slope.md`). The model judges margin and crossover
+over that slope window as well as over the lock range and K_vco, and the filter is centred on it
+(`doc/notes/loop-seven-unit-pump.md`). The model's
 margin is that of the exact sampled loop with the divider's and the pump's latency, from
 `control.stability_margins` (`doc/notes/model-phase-domain.md`), and its settling run takes each
 pulse's charge from the detector's measured placements (`doc/notes/model-detector-charge.md`).

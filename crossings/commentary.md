@@ -1,8 +1,11 @@
 ## Notes on the results
 
-Every case above was run on the circuits with the filter of 4.0 kΩ, 50 pF and a drawn C2 of
-1.0 pF, the five-unit pump, the PFD's 0.6 kΩ offset trim, the widened hold gate, the widened CML
-tails and the re-centred tank, with the merged extraction of the drawn core and bank.
+The bias, vco, div and pump cases above were run on the circuits with the filter of 4.0 kΩ,
+50 pF and a drawn C2 of 1.0 pF, the five-unit pump, the PFD's 0.6 kΩ offset trim, the widened
+hold gate, the widened CML tails and the re-centred tank, with the merged extraction of the drawn
+core and bank. The model cases were run later, on the seven-unit pump and the PFD with the
+equal-delay cut (`doc/notes/loop-seven-unit-pump.md`). The pump bench was not run again at these
+corners, so its spur and static error here are those of the earlier pump and PFD.
 
 The divider chain stopped dividing at `ss_passives_bcs` before its tails were widened and its clock
 bias raised (`doc/notes/div-passive-corner.md`). It now divides at all four corners.
@@ -18,11 +21,12 @@ The tuning range is covered at all four corners. Its tightest cases are the high
 the lowest at `ss_passives_bcs` (6.219 GHz, 0.8 % below 6.27 GHz), slow MOS with the MIM at its
 low end.
 
-The loop model misses the crossover limit of 2.8 MHz at all four corners, and `fast_hot_low` also
-misses 55° of margin. Each corner's lowest crossover, and the margin at `fast_hot_low`, comes from
-the detector's slope about 40 ps below the lock point, where the slope is 0.57 to 0.76 times its
-value at lock, at the tuning voltage with the lowest K_vco. At the lock point's slope alone the four corners give 60.89°, 57.09°, 58.18° and
-60.24° with crossovers of 3.033, 2.994, 3.521 and 3.422 MHz (`slow_cold`, `fast_hot_low`,
-`ss_passives_bcs`, `ff_passives_wcs`), which meet the limits. The cause and the planned change to
-the detector are in `doc/notes/loop-detector-slope-window.md`. The jitter row is judged at typ
-alone, so it is listed here without a result.
+The loop model misses the crossover limit of 2.8 MHz at three corners (2.499 MHz at
+`slow_cold`, 2.274 MHz at `fast_hot_low` and 2.676 MHz at `ff_passives_wcs`), and `fast_hot_low`
+keeps 55.31° of margin, under the 57° target. Each lowest crossover comes from the detector's slope
+about 36 to 40 ps below the lock point at the tuning voltage with the lowest K_vco. The model
+bench's own detector deck swings by 1.24 to 1.60 within ±50 ps of lock at these corners, against
+1.30 to 1.36 at slow and fast, so the crossover spreads further than the three corners show. With
+the five-unit pump and the earlier PFD the same corners gave 1.861 to 2.758 MHz. The misses stand
+in `signoff/pending` (`crossing_loop_bandwidth`). The jitter row is judged at typ alone, so it is
+listed here without a result.

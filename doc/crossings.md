@@ -52,24 +52,24 @@ Each block's shortest bench and the model bench run once at each corner below; e
 | pump | ss_passives_bcs | static_phase_error | met on the schematic: 39.86 ps (at most 50) (sample 8; 10 values from 1.66 to 39.86) |
 | pump | ff_passives_wcs | ref_spur | met on the schematic: -66.89 dBc (at most -42) |
 | pump | ff_passives_wcs | static_phase_error | met on the schematic: 21.78 ps (at most 50) (sample 10; 10 values from 0.78 to 21.78) |
-| model | slow_cold | phase_margin | met on the schematic: 60.89 deg (at least 55) |
-| model | slow_cold | loop_bandwidth | missed on the schematic: 2.27 MHz (at least 2.8, at most 5.2) |
+| model | slow_cold | phase_margin | met on the schematic: 60.44 deg (at least 55) |
+| model | slow_cold | loop_bandwidth | missed on the schematic: 2.499 MHz (at least 2.8, at most 5.2) |
 | model | slow_cold | jitter_rms | not judged here: the jitter is estimated at typ only (make noise-corners runs it at the three corners) |
 | model | slow_cold | cold_lock | met on the schematic: 20.37 us (at most 30) |
-| model | fast_hot_low | phase_margin | missed on the schematic: 53.21 deg (at least 55) |
-| model | fast_hot_low | loop_bandwidth | missed on the schematic: 1.861 MHz (at least 2.8, at most 5.2) |
+| model | fast_hot_low | phase_margin | met on the schematic: 55.31 deg (at least 55) |
+| model | fast_hot_low | loop_bandwidth | missed on the schematic: 2.274 MHz (at least 2.8, at most 5.2) |
 | model | fast_hot_low | jitter_rms | not judged here: the jitter is estimated at typ only (make noise-corners runs it at the three corners) |
 | model | fast_hot_low | cold_lock | met on the schematic: 20.38 us (at most 30) |
-| model | ss_passives_bcs | phase_margin | met on the schematic: 57.81 deg (at least 55) |
-| model | ss_passives_bcs | loop_bandwidth | missed on the schematic: 2.758 MHz (at least 2.8, at most 5.2) |
+| model | ss_passives_bcs | phase_margin | met on the schematic: 57.53 deg (at least 55) |
+| model | ss_passives_bcs | loop_bandwidth | met on the schematic: 3.055 MHz (at least 2.8, at most 5.2) |
 | model | ss_passives_bcs | jitter_rms | not judged here: the jitter is estimated at typ only (make noise-corners runs it at the three corners) |
 | model | ss_passives_bcs | cold_lock | met on the schematic: 20.37 us (at most 30) |
-| model | ff_passives_wcs | phase_margin | met on the schematic: 59.03 deg (at least 55) |
-| model | ff_passives_wcs | loop_bandwidth | missed on the schematic: 2.206 MHz (at least 2.8, at most 5.2) |
+| model | ff_passives_wcs | phase_margin | met on the schematic: 58.52 deg (at least 55) |
+| model | ff_passives_wcs | loop_bandwidth | missed on the schematic: 2.676 MHz (at least 2.8, at most 5.2) |
 | model | ff_passives_wcs | jitter_rms | not judged here: the jitter is estimated at typ only (make noise-corners runs it at the three corners) |
 | model | ff_passives_wcs | cold_lock | met on the schematic: 20.39 us (at most 30) |
 
-Cases not met or not run: 5.
+Cases not met or not run: 3.
 
 ## Loop model against the design targets
 
@@ -77,18 +77,21 @@ The model bench judges the phase margin and the crossover over the lock range, b
 
 | corner | pm_deg | worst margin at | bw_mhz | farthest crossover at | slope in the window (µA) | targets |
 |---|---|---|---|---|---|---|
-| slow_cold | 60.89 | slope at lock, band 3 at 0.451 V | 2.27 | slope -39 ps from lock, band 4 at 0.739 V | 252.6 to 346.3 | missed: crossover |
-| fast_hot_low | 53.21 | slope -39 ps from lock, band 3 at 0.448 V | 1.861 | slope -39 ps from lock, band 3 at 0.448 V | 232 to 452.8 | missed: margin, crossover |
-| ss_passives_bcs | 57.81 | slope -36 ps from lock, band 7 at 0.466 V | 2.758 | slope -36 ps from lock, band 7 at 0.466 V | 300.8 to 396.7 | missed: crossover |
-| ff_passives_wcs | 59.03 | slope +18 ps from lock, band 0 at 0.677 V | 2.206 | slope -42 ps from lock, band 0 at 0.511 V | 217.1 to 393.6 | missed: crossover |
+| slow_cold | 60.44 | slope at lock, band 3 at 0.451 V | 2.499 | slope -36 ps from lock, band 4 at 0.739 V | 281.2 to 348.2 | missed: crossover |
+| fast_hot_low | 55.31 | slope -38 ps from lock, band 3 at 0.448 V | 2.274 | slope -38 ps from lock, band 3 at 0.448 V | 295.9 to 473.6 | missed: margin, crossover |
+| ss_passives_bcs | 57.53 | slope +6 ps from lock, band 6 at 0.536 V | 3.055 | slope -34 ps from lock, band 7 at 0.466 V | 338.8 to 418.4 | met |
+| ff_passives_wcs | 58.52 | slope +20 ps from lock, band 0 at 0.677 V | 2.676 | slope -40 ps from lock, band 0 at 0.511 V | 269.1 to 393.8 | missed: crossover |
 
-Corners that miss a design target or have no model result: 4.
+Corners that miss a design target or have no model result: 3.
 
 ## Notes on the results
 
-Every case above was run on the circuits with the filter of 4.0 kΩ, 50 pF and a drawn C2 of
-1.0 pF, the five-unit pump, the PFD's 0.6 kΩ offset trim, the widened hold gate, the widened CML
-tails and the re-centred tank, with the merged extraction of the drawn core and bank.
+The bias, vco, div and pump cases above were run on the circuits with the filter of 4.0 kΩ,
+50 pF and a drawn C2 of 1.0 pF, the five-unit pump, the PFD's 0.6 kΩ offset trim, the widened
+hold gate, the widened CML tails and the re-centred tank, with the merged extraction of the drawn
+core and bank. The model cases were run later, on the seven-unit pump and the PFD with the
+equal-delay cut (`doc/notes/loop-seven-unit-pump.md`). The pump bench was not run again at these
+corners, so its spur and static error here are those of the earlier pump and PFD.
 
 The divider chain stopped dividing at `ss_passives_bcs` before its tails were widened and its clock
 bias raised (`doc/notes/div-passive-corner.md`). It now divides at all four corners.
@@ -104,11 +107,12 @@ The tuning range is covered at all four corners. Its tightest cases are the high
 the lowest at `ss_passives_bcs` (6.219 GHz, 0.8 % below 6.27 GHz), slow MOS with the MIM at its
 low end.
 
-The loop model misses the crossover limit of 2.8 MHz at all four corners, and `fast_hot_low` also
-misses 55° of margin. Each corner's lowest crossover, and the margin at `fast_hot_low`, comes from
-the detector's slope about 40 ps below the lock point, where the slope is 0.57 to 0.76 times its
-value at lock, at the tuning voltage with the lowest K_vco. At the lock point's slope alone the four corners give 60.89°, 57.09°, 58.18° and
-60.24° with crossovers of 3.033, 2.994, 3.521 and 3.422 MHz (`slow_cold`, `fast_hot_low`,
-`ss_passives_bcs`, `ff_passives_wcs`), which meet the limits. The cause and the planned change to
-the detector are in `doc/notes/loop-detector-slope-window.md`. The jitter row is judged at typ
-alone, so it is listed here without a result.
+The loop model misses the crossover limit of 2.8 MHz at three corners (2.499 MHz at
+`slow_cold`, 2.274 MHz at `fast_hot_low` and 2.676 MHz at `ff_passives_wcs`), and `fast_hot_low`
+keeps 55.31° of margin, under the 57° target. Each lowest crossover comes from the detector's slope
+about 36 to 40 ps below the lock point at the tuning voltage with the lowest K_vco. The model
+bench's own detector deck swings by 1.24 to 1.60 within ±50 ps of lock at these corners, against
+1.30 to 1.36 at slow and fast, so the crossover spreads further than the three corners show. With
+the five-unit pump and the earlier PFD the same corners gave 1.861 to 2.758 MHz. The misses stand
+in `signoff/pending` (`crossing_loop_bandwidth`). The jitter row is judged at typ alone, so it is
+listed here without a result.

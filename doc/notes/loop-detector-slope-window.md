@@ -34,8 +34,10 @@ specification allows 50 ps.
 ## Fix
 
 The detector's slope must swing by at most 1.15 to 1 within ±50 ps of lock, with the filter
-centred on the middle of that swing. This is a change to the PFD and the pump, and it is not made
-here. Until then `loop_bandwidth` stands in `signoff/pending`.
+centred on the middle of that swing. The PFD now ends both outputs on one equal-delay cut after a
+longer common pulse (`doc/notes/pfd-detector-slope.md`), and the pump has seven units so that the
+flatter slope keeps the loop's gain (`doc/notes/loop-seven-unit-pump.md`). With both, every corner
+meets the specification's margin and crossover over the window.
 
 ## How the window is measured
 

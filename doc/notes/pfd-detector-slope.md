@@ -91,6 +91,13 @@ the up-side trim was not retuned for the new cut.
 
 ## Pump
 
-The remaining swing comes from the pump, and `ip/cp.sp` is not changed here. Faster settling of
+The remaining swing comes from the pump. Faster settling of
 cp and cn after a switch turns on (less switch and cascode capacitance on those nodes) is the
 likely remedy. It was not tried.
+
+## With the seven-unit pump
+
+With the pump at seven units (`doc/notes/loop-seven-unit-pump.md`) the same PFD gave a swing of
+1.134 / 1.197 / 1.166 at typ / slow / fast, with 414 / 337 / 492 µA at the lock point, in the
+clean-clone CI run of commit b473cf1. The UP pulse at lock is 157 / 236 / 112 ps and the DN
+pulse 249 / 358 / 181 ps. Typ meets 1.15, and slow and fast stay in `signoff/pending`.

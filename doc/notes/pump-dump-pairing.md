@@ -68,3 +68,11 @@ figures at every corner are in the table below (pump bench, `build/pump_after_CO
 | typ | 30.5 | 70.0 |
 | slow | 25.7 | 73.2 |
 | fast | 36.7 | 67.7 |
+
+## With the seven-unit pump
+
+The seven-unit pump (`doc/notes/loop-seven-unit-pump.md`) carries 1.4 times the current through the
+same dump node and buffer. The clean-clone CI run of commit b473cf1 gave a dump excursion of
+42.4 / 35.9 / 49.0 mV and a pairing share of 53.7 / 57.2 / 50.3 % at typ / slow / fast, so the
+node still holds and the share is lower than with five units. No attempt was made on the share
+with seven units.

@@ -36,3 +36,10 @@ carries 85 uA. The tail of the idle pair is starved (1 to 20 uA), which is harml
 pair is off. The crossover still spreads from 4.1 MHz (slow, top end) to 23.9 MHz (fast, bottom
 end), and the margin stays at 58 degrees or more over that spread. The pump bench prints every
 tail's Vds, Vdsat and current at both ends.
+
+## With the seven-unit pump
+
+The pump's wider sources load `vp` more, and the 8 kΩ zero then gave 53.6° at fast with the output
+at 0.30 V. The zero is now 6 kΩ with 5.3 pF, still near 5 MHz (`doc/notes/loop-seven-unit-pump.md`).
+The clean-clone CI run of commit b473cf1 gave 59.1 / 61.8 / 57.7° at typ / slow / fast with the
+output at 0.30 V and 72.6 / 78.6 / 69.0° at VDD − 0.30 V.
