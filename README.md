@@ -143,14 +143,16 @@ with other simulations going, so an idle machine is faster.
 | `make extracted` | extracts the drawn core with `signoff extract` and merges its fingers into `build/merged/vco_core.spice` | about 15 s |
 | `make layout-check` | runs signoff's DRC, LVS and extraction on the drawn cells alone | a few minutes (not timed in this release) |
 | `make layout-plot` | writes `doc/vco_layout.png` from the drawn core | seconds |
-| `make test` | what CI runs: the Python tests, `make extracted`, then `signoff run` on each configuration in `signoff/` | about 85 min (see below) |
+| `make test` | what CI runs: the Python tests, `make extracted`, then `signoff run` on each configuration in `signoff/` | about 105 min (see below) |
 | `make datasheet` | writes the datasheet's tables from the last `signoff run signoff/kahti.toml` | seconds |
 | `make behavioural` | runs the behavioural loop deck that set the first filter and preset values | seconds |
 
-The clean-clone CI run of commit afbfc25 (`.ci/run` with an empty HOME, six simulations at a time)
-took 84.8 minutes of wall time and 401.3 CPU-minutes (398.9 user, 2.4 system), and ended
-kahti SIGNOFF PASS and kahti_vco SIGNOFF PASS. A run's CPU time follows the host's load: a 6 ns cut of the loop deck took 43.4 s of CPU
-alone just before that run and 34.6 s just after it, against 27.0 s earlier the same day
+The clean-clone CI run of commit b473cf1 (`.ci/run` with an empty HOME, six simulations at a time)
+took 104.3 minutes of wall time and 480.0 CPU-minutes (477.1 user, 2.9 system), and ended
+kahti SIGNOFF OPEN, with only the items of `signoff/pending` open, and kahti_vco SIGNOFF PASS.
+Four model runs at the crossing corners shared the machine with it for about 25 minutes. A run's
+CPU time follows the host's load: a 6 ns cut of the loop deck took 43.3 s of CPU just before that
+run, with other simulations running, against 27.0 s alone at the host's fastest
 (`doc/notes/ci-cpu-budget.md`).
 
 `make` and `make test` install the Python packages they import (`requirements.txt`: numpy, scipy,

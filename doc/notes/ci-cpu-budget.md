@@ -188,3 +188,15 @@ What is left to cut weakens a check that a row rests on, and none of it was done
   of the delays deck with the flops against the flow's clock-tree root buffers).
 
 The budget therefore stays open in `signoff/pending` with these records.
+
+## Result with the detector and pump rework
+
+The clean-clone CI run of commit b473cf1 (`.ci/run` with an empty HOME) ended kahti SIGNOFF OPEN,
+with only the items of `signoff/pending` open, and kahti_vco SIGNOFF PASS, in 104.3 minutes of
+wall time and 480.0 CPU-minutes (477.1 user, 2.9 system). Its spec check took 4303 s against
+3296 s, and its faults 1419 s. The pump bench gained its slope, equaliser and pairing decks, and
+the model bench its slope window. Four model runs at the crossing corners shared the machine with
+it for about 25 minutes, and the delays cut took 43.3 s just before it with other simulations
+running, so the run's CPU time was taken on a loaded machine. The wall time leaves 16 minutes of
+CI's 120, and the lostref bench's staircases and the logic clocks' kit flops are the next cuts
+that weaken nothing.
