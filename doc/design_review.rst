@@ -564,6 +564,12 @@ core (``doc/notes/loop-lost-reference.md``).
        commit 4d17615, but for the spur at slow (−67.10 against −67.11 dBc) and the bias settling
        error (0.00034 against 0.00033 % at typ). The run took 401.3 CPU-minutes, so the budget stays open
        in ``signoff/pending`` (``ci_time``) with the cost by bench and what further cuts would weaken.
+   * - R8
+     - Documents gave a stale crossover, claimed it met everywhere and gave one stop position's
+       flag time as general.
+     - minor
+     - Each now gives its run's figures and conditions.
+     - Read against the datasheet's table of the b473cf1 CI run and ``doc/crossings.md``.
 
 Findings of the fourth review: detector, pump and loop
 ------------------------------------------------------

@@ -36,8 +36,12 @@ specification allows 50 ps.
 The detector's slope must swing by at most 1.15 to 1 within ±50 ps of lock, with the filter
 centred on the middle of that swing. The PFD now ends both outputs on one equal-delay cut after a
 longer common pulse (`doc/notes/pfd-detector-slope.md`), and the pump has seven units so that the
-flatter slope keeps the loop's gain (`doc/notes/loop-seven-unit-pump.md`). With both, every corner
-meets the specification's margin and crossover over the window.
+flatter slope keeps the loop's gain (`doc/notes/loop-seven-unit-pump.md`). With both, typ, slow
+and fast meet the specification's margin and crossover over the window: 58.08 / 57.55 / 57.43° and
+3.018 / 2.992 / 2.804 MHz in the clean-clone CI run of commit b473cf1. The crossing corners do not:
+`make crossings` on the same commit gives a crossover of 2.499 MHz at `slow_cold`, 2.274 MHz at
+`fast_hot_low` and 2.676 MHz at `ff_passives_wcs` against 2.8 MHz (`doc/crossings.md`), listed in
+`signoff/pending` as `crossing_loop_bandwidth`.
 
 ## How the window is measured
 
