@@ -93,16 +93,16 @@ loop's own response and counts 320 cycles at every corner (`doc/notes/loop-count
 The reference is placed 0.5 ns ahead of fb within the same run, and the preset vtune is the one
 whose last 20 cycles stay closest to lock in the model (`doc/notes/ci-cpu-budget.md`,
 `doc/notes/loop-settling-run.md`).
-In the CI run above the model meets the plan's 57° of margin and its 3.0 to 4.9 MHz crossover at every corner and both K_vco ends, at the detector's slope at lock. Judged over the detector's slope within ±50 ps of the lock point as well, as the table's rows are, the same run gives a margin of 58.08 / 57.55 / 57.43° and a crossover of 3.018 / 2.992 / 2.804 MHz at typ / slow / fast: the 2.8 to 5.2 MHz limit is met, and slow and fast fall below the plan's 3.0 MHz target (`doc/notes/loop-detector-slope-window.md`). At three crossing corners the crossover misses 2.8 MHz (`doc/crossings.md`, `signoff/pending`). The stretch row on c0 is missed. The 1/f³ corner is set by
+In the CI run above the model meets the plan's 57° of margin and its 3.0 to 4.9 MHz crossover at every corner and both K_vco ends, at the detector's slope at lock. Judged over the detector's slope within ±50 ps of the lock point as well, as the table's rows are, the same run gives a margin of 58.08 / 57.55 / 57.43° and a crossover of 3.018 / 2.992 / 2.804 MHz at typ / slow / fast: the 2.8 to 5.2 MHz limit is met, and slow and fast fall below the plan's 3.0 MHz target (`doc/notes/loop-detector-slope-window.md`). At three crossing corners the crossover misses 2.8 MHz (`signoff/pending`). The stretch row on c0 is missed. The 1/f³ corner is set by
 the flicker of the tail mirror and the bias block, which the tail gate's filter holds back
 (`doc/notes/pn-tail-flicker.md`). The jitter estimate by source is in `doc/phase_noise.png`. The
 crossing corners outside CI are in `doc/crossings.md`.
 
 The transistor loop flags a lost reference 105.4 to 106.1 ns after the last reference edge at typ,
-slow and fast (`lostref` bench), with the reference stopped at the position that the logic bench
-found worst. Where the reference stops against the 40 ns activity toggle sets the delay: over stop
-positions the flag comes 76 to 115 ns after the last edge (logic bench, RTL on the typical plant
-model). Until the flag the PFD sees only fb, so DN runs vtune to the low rail and the oscillator
+slow and fast (`lostref` bench on the extracted core, clean-clone CI run of commit b473cf1), with
+the reference stopped at the position that the logic bench found worst. Where the reference stops
+against the 40 ns activity toggle sets the delay: over stop positions the flag comes 76 to 115 ns
+after the last edge (logic bench, RTL on the typical plant model). Until the flag the PFD sees only fb, so DN runs vtune to the low rail and the oscillator
 falls about 3 %. After it the pump is off and hold parks vtune within 15 mV of v_mid
 (`doc/notes/loop-lost-reference.md`).
 
