@@ -266,8 +266,9 @@ Findings of the second round
 Cases of the drawn core
 -----------------------
 
-These cases were found when the oscillator core and its band bank were drawn. They are numbered
-D1 to D8, and D1 and D2 are findings 22 and 23 of the third review.
+These cases were found when the oscillator core and its band bank were drawn, and D9 in a later
+run of the kit's rules on the drawn core. They are numbered D1 to D9, and D1 and D2 are findings
+22 and 23 of the third review.
 
 .. list-table::
    :header-rows: 1
@@ -344,6 +345,16 @@ D1 to D8, and D1 and D2 are findings 22 and 23 of the third review.
      - The benches read the netlist through ``kahti.spice.netlist_text``, which follows includes.
      - ``tests/test_netlist_text.py``, and the ``model``, ``loop``, ``pn`` and ``pump`` benches on
        the extracted core.
+   * - D9
+     - The Metal5 bottom plates of the third-section coupling caps lay 0.4 um from the bank's,
+       both wider than 10 um over a 16.8 um run, where rule M5.f asks 0.6 um. signoff's DRC,
+       which runs the kit's deck, passed the core, because the deck's separation is shielded here.
+     - serious
+     - Coupling caps placed at ``coupling_x``, 0.6 um of Metal5 beyond the bank's plates
+       (``doc/notes/vco-layout-coupling-cap-space.md``).
+     - KLayout's separation with ``transparent`` on the drawn core: no Metal5 pair (two markers
+       before). ``vco`` bench of ``signoff/kahti_vco.toml`` at typ: band edges 5.9868 and
+       6.8200 GHz (extracted core).
 
 Cases of the loop around the drawn C2
 -------------------------------------

@@ -110,12 +110,14 @@ The tuning curves, the lock transient, the phase noise by source and the core's 
 in the datasheet (`doc/plots.py`, `doc/layout_png.py`).
 
 The oscillator core and its band bank are drawn by `layout/vco_core.tcl` from the kit's device
-generators. `signoff run signoff/kahti_vco.toml` checks them with DRC and LVS and runs the vco
-bench on their extracted netlist, with each group of fingers merged into one instance
-(`make extracted`, `layout/merge_fingers.py`). Extraction puts 68.5 fF of wiring on each tank
-node. The tank is centred on that netlist (`doc/notes/vco-recentring-drawn.md`), and every bench
-of `signoff/kahti.toml` that holds the core simulates it too. Note that a schematic written with ng
-runs up to about 7 % faster than the same devices drawn finger by finger
+generators. `signoff run signoff/kahti_vco.toml` checks them with DRC and LVS and runs the vco bench
+on their extracted netlist, with each group of fingers merged into one instance (`make extracted`,
+`layout/merge_fingers.py`). Extraction puts 68.5 fF of wiring on each tank node. The tank is centred
+on that netlist (`doc/notes/vco-recentring-drawn.md`), and every bench of `signoff/kahti.toml` that
+holds the core simulates it too. signoff's DRC runs the kit's deck, whose rule M5.f is shielded
+where the coupling caps' wide Metal5 plates face the bank's, so the layout keeps the rule's 0.6 um
+there by placement (`doc/notes/vco-layout-coupling-cap-space.md`). Note that a schematic written
+with ng runs up to about 7 % faster than the same devices drawn finger by finger
 (`doc/notes/vco-layout-finger-model.md`).
 
 ## Using it

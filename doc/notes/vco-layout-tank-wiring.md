@@ -2,10 +2,10 @@
 
 ## What failed
 
-The first drawing of `vco_core` and `cap_bank` (`layout/vco_core.tcl`) passed DRC and LVS, but
-its extracted tank ran about 10 % below the schematic. In the `vco` bench at typ on the extracted
-core, band 0 spanned 5.901 to 6.144 GHz over the tuning window, against 6.84 GHz at the top on
-the schematic, and the band step fell to about 0.8 %.
+The first drawing of `vco_core` and `cap_bank` (`layout/vco_core.tcl`) passed signoff's DRC and LVS,
+but its extracted tank ran about 10 % below the schematic. In the `vco` bench at typ on the
+extracted core, band 0 spanned 5.901 to 6.144 GHz over the tuning window, against 6.84 GHz at the
+top on the schematic, and the band step fell to about 0.8 %.
 
 ## Cause
 
