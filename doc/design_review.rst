@@ -354,7 +354,8 @@ run of the kit's rules on the drawn core. They are numbered D1 to D9, and D1 and
        (``doc/notes/vco-layout-coupling-cap-space.md``).
      - KLayout's separation with ``transparent`` on the drawn core: no Metal5 pair (two markers
        before). ``vco`` bench of ``signoff/kahti_vco.toml`` at typ: band edges 5.9868 and
-       6.8200 GHz (extracted core).
+       6.8200 GHz (extracted core). Clean-clone CI run of commit 4216d7f: every row of both
+       configurations has the verdict of the run before the move.
 
 Cases of the loop around the drawn C2
 -------------------------------------

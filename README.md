@@ -32,38 +32,38 @@ The datasheet (`doc/datasheet.md`) gives every row at typ, slow and fast with th
 it, the pins, the registers and the start-up as you see them from outside. The table below is its
 short form. Every figure comes from the extracted layout of the oscillator core and its bank,
 with the schematic of every other block (the coil is a model), in the clean-clone CI run of
-commit b473cf1 (`signoff run signoff/kahti.toml`, through `.ci/run`). Phase noise, jitter, the 1/f³ corner and c0
+commit 4216d7f (`signoff run signoff/kahti.toml`, through `.ci/run`). Phase noise, jitter, the 1/f³ corner and c0
 are estimates from the ISF and `.noise`, because ngspice devices are silent in a transient.
 Margin, bandwidth, jitter and cold-start time come from the phase-domain model on the blocks'
 measured figures.
 
 | Row | Limit | Worst figure (corner) | Run | Netlist | Status |
 |---|---|---|---|---|---|
-| Lowest frequency reached | ≤ 6.27 GHz | 5.985 GHz (typ) | `vco` | extracted core | met |
-| Highest frequency reached | ≥ 6.53 GHz | 6.721 GHz (fast) | `vco` | extracted core | met |
-| Band overlap, share of the band step | ≥ 20 % | 199.9 % (slow) | `vco` | extracted core | met |
-| Buffer swing at the serializer, differential pk-pk | ≥ 400 mV | 526 mV (slow) | `vco` | extracted core | met |
+| Lowest frequency reached | ≤ 6.27 GHz | 5.987 GHz (typ) | `vco` | extracted core | met |
+| Highest frequency reached | ≥ 6.53 GHz | 6.722 GHz (fast) | `vco` | extracted core | met |
+| Band overlap, share of the band step | ≥ 20 % | 201.1 % (slow) | `vco` | extracted core | met |
+| Buffer swing at the serializer, differential pk-pk | ≥ 400 mV | 525 mV (slow) | `vco` | extracted core | met |
 | VCO phase noise at 1 MHz (estimated) | ≤ −102 dBc/Hz at slow | −112.0 dBc/Hz (slow) | `pn` | extracted core | met |
-| VCO 1/f³ corner (estimated, stretch) | < 500 kHz at typ | 193 kHz (typ) | `pn` | extracted core | met |
-| ISF c0 at the tank (stretch) | ≤ 0.05 at typ | 0.077 (typ) | `pn` | extracted core | missed |
-| Reference spur | ≤ −42 dBc | −58.5 dBc (slow) | `pump` | extracted core | met |
+| VCO 1/f³ corner (estimated, stretch) | < 500 kHz at typ | 189 kHz (typ) | `pn` | extracted core | met |
+| ISF c0 at the tank (stretch) | ≤ 0.05 at typ | 0.078 (typ) | `pn` | extracted core | missed |
+| Reference spur | ≤ −42 dBc | −58.4 dBc (slow) | `pump` | extracted core | met |
 | Static phase error under mismatch, 10 samples (stretch) | ≤ 50 ps | 27.9 ps (typ samples) | `pump` | extracted core | met |
-| Phase margin, sampled loop with latency, worst over the lock range, both K_vco ends and the detector's slope within ±50 ps of lock | ≥ 55° | 57.4° (fast) | `model` | extracted core | met |
-| Loop bandwidth (open-loop crossover), farthest from 4 MHz over the same cases | 2.8 to 5.2 MHz | 2.804 MHz (fast) | `model` | extracted core | met |
+| Phase margin, sampled loop with latency, worst over the lock range, both K_vco ends and the detector's slope within ±50 ps of lock | ≥ 55° | 57.5° (fast) | `model` | extracted core | met |
+| Loop bandwidth (open-loop crossover), farthest from 4 MHz over the same cases | 2.8 to 5.2 MHz | 2.807 MHz (fast) | `model` | extracted core | met |
 | Integrated jitter, 10 kHz to 100 MHz (estimated) | ≤ 1.5 ps at typ | 0.31 ps (typ) | `model` | extracted core | met |
-| Cold-start lock, band search included | ≤ 30 µs | 20.40 µs (fast) | `model` | extracted core | met |
-| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 2.7 ps (typ) | `loop` | extracted core | met |
-| Lock error at every corner | ≤ 50 ps | 4.7 ps (slow) | `loop` | extracted core | met |
+| Cold-start lock, band search included | ≤ 30 µs | 20.38 µs (slow and fast) | `model` | extracted core | met |
+| Lock error at typ, last 20 reference cycles | ≤ 50 ps | 2.6 ps (typ) | `loop` | extracted core | met |
+| Lock error at every corner | ≤ 50 ps | 5.0 ps (slow) | `loop` | extracted core | met |
 | VCO cycles over ten reference cycles, less 320 | 0 | 0 (every corner) | `loop` | extracted core | met |
 | First correction in the right direction | 1 | 1 (every corner) | `loop` | extracted core | met |
-| Model against transistors over the settling run | ≤ 20 % | 10.7 % (slow) | `loop` | extracted core | met |
+| Model against transistors over the settling run | ≤ 20 % | 10.8 % (slow) | `loop` | extracted core | met |
 | Power of the locked loop | ≤ 36 mW at typ | 15.3 mW (typ) | `loop` | extracted core | met |
 | Lost reference flagged, transistor loop started in lock | ≤ 160 ns | 106.1 ns (slow) | `lostref` | extracted core | met |
 | Logic bench failures, cases, reset unknowns | 0, ≥ 8, 0 | 0, 33, 0 | `logic` | RTL | met |
 | Monitor accuracy and flag | ≤ 0.1 %, 1 window | 0.047 %, 1 window | `logic` | RTL | met |
 | Stuck band flagged | ≤ 30 µs | 17.60 µs (typical plant) | `logic` | RTL | met |
 | Flow violations, setup and hold slack, worst of slow and fast with 5 % derate | 0, ≥ 0, ≥ 0 | 0, 4.49 ns, 0.10 ns | `flow` | routed logic | met |
-| Window left after a temperature swing (project row) | ≥ 0 mV | 106 mV (slow) | `vco_drift` | extracted core | met |
+| Window left after a temperature swing (project row) | ≥ 0 mV | 109 mV (slow) | `vco_drift` | extracted core | met |
 | Bias amplifier offset at −40 and 125 °C (project row) | ≤ 5 mV | 1.04 mV (slow) | `bias` | extracted core | met |
 | Bias currents after en and a supply ramp (project row) | ≤ 2 % | 0.0004 % (fast) | `bias` | extracted core | met |
 | Bias start-up leg released (project row) | ≤ 0.5 µs | 0.065 µs | `bias` | extracted core | met |
@@ -93,13 +93,13 @@ loop's own response and counts 320 cycles at every corner (`doc/notes/loop-count
 The reference is placed 0.5 ns ahead of fb within the same run, and the preset vtune is the one
 whose last 20 cycles stay closest to lock in the model (`doc/notes/ci-cpu-budget.md`,
 `doc/notes/loop-settling-run.md`).
-In the CI run above the model meets the plan's 57° of margin and its 3.0 to 4.9 MHz crossover at every corner and both K_vco ends, at the detector's slope at lock. Judged over the detector's slope within ±50 ps of the lock point as well, as the table's rows are, the same run gives a margin of 58.08 / 57.55 / 57.43° and a crossover of 3.018 / 2.992 / 2.804 MHz at typ / slow / fast: the 2.8 to 5.2 MHz limit is met, and slow and fast fall below the plan's 3.0 MHz target (`doc/notes/loop-detector-slope-window.md`). At three crossing corners the crossover misses 2.8 MHz (`signoff/pending`). The stretch row on c0 is missed. The 1/f³ corner is set by
+In the CI run above the model meets the plan's 57° of margin and its 3.0 to 4.9 MHz crossover at every corner and both K_vco ends, at the detector's slope at lock. Judged over the detector's slope within ±50 ps of the lock point as well, as the table's rows are, the same run gives a margin of 58.41 / 57.51 / 57.46° and a crossover of 3.035 / 2.997 / 2.807 MHz at typ / slow / fast: the 2.8 to 5.2 MHz limit is met, and slow and fast fall below the plan's 3.0 MHz target (`doc/notes/loop-detector-slope-window.md`). At three crossing corners the crossover misses 2.8 MHz (`signoff/pending`). The stretch row on c0 is missed. The 1/f³ corner is set by
 the flicker of the tail mirror and the bias block, which the tail gate's filter holds back
 (`doc/notes/pn-tail-flicker.md`). The jitter estimate by source is in `doc/phase_noise.png`. The
 crossing corners outside CI are in `doc/crossings.md`.
 
 The transistor loop flags a lost reference 105.4 to 106.1 ns after the last reference edge at typ,
-slow and fast (`lostref` bench on the extracted core, clean-clone CI run of commit b473cf1), with
+slow and fast (`lostref` bench on the extracted core, clean-clone CI run of commit 4216d7f), with
 the reference stopped at the position that the logic bench found worst. Where the reference stops
 against the 40 ns activity toggle sets the delay: over stop positions the flag comes 76 to 115 ns
 after the last edge (logic bench, RTL on the typical plant model). Until the flag the PFD sees only fb, so DN runs vtune to the low rail and the oscillator
