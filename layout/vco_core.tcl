@@ -432,9 +432,11 @@ rect m7 -2.0 -30.0 2.0 $core_top
 # out, where only the AC-coupled w nodes and vtune reach.
 set varactor_w 2.535
 # The coupling caps' Metal5 bottom plates, over 10 um wide, lie 0.6 um from the bank's bottom
-# plates, the space that rule M5.f asks beside a line wider than 10 um over a run of 10 um.
-# Each plate reaches 10.3 um from its cap's centre: half the 19.4 um width and 0.6 um enclosure.
-set coupling_x [expr {$bank_cap_x + 5.9 + 0.6 + 10.3}]
+# plates (5.9 um from the bank's centre line), the space that rule M5.f asks beside a line wider
+# than 10 um over a run of 10 um. Each plate reaches half the cap's width and the 0.6 um
+# enclosure of MIM from the cap's centre.
+set coupling_w 19.4
+set coupling_x [expr {$bank_cap_x + 5.9 + 0.6 + $coupling_w / 2.0 + 0.6}]
 array set section_y {1 50.0 2 32.4 3 14.8}
 array set strap_y {1 53.13 2 36.13 3 19.13}
 array set well_x {1 60.4 2 59.0 3 57.6}
@@ -442,7 +444,7 @@ foreach side {p n} sign {-1 1} {
     foreach k {1 2 3} {
         set y $section_y($k)
         set resistor [expr {$sign * $well_x($k)}]
-        device xcc$k$side cap_cmim [expr {$sign * $coupling_x}] $y 0 w 19.4 l 15.6
+        device xcc$k$side cap_cmim [expr {$sign * $coupling_x}] $y 0 w $coupling_w l 15.6
         set strap $strap_y($k)
         rect m6 [expr {min($sign * 16.0, $sign * 25.5)}] [expr {$strap - 1.5}] [expr {max($sign * 16.0, $sign * 25.5)}] [expr {$strap + 1.5}]
         set xc [expr {$sign * 49.5}]

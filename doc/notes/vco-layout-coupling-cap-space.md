@@ -4,10 +4,10 @@
 
 Rule M5.f of the kit asks 0.6 um of Metal5 beside a line wider than 10 um over a parallel run of
 more than 10 um. In the drawn core, the Metal5 bottom plate of each third-section coupling cap
-(`xcc3p`, `xcc3n`, 20.6 um wide) lay 0.4 um from the bank's bottom plates of bits 1 and 2
-(13.9 um wide), over a run of 16.8 um, at (−23, 14.8) and (23, 14.8). signoff's DRC, which runs the
-kit's deck, passed the core, because the deck writes the rule as a two-layer separation between Metal5 and its wide
-part, and in this pair the coincident edges of the two layers shield each other: the same
+(`xcc3p`, `xcc3n`, 20.6 um wide) lay 0.4 um from the bank's bottom plates of bits 1 and 2 (13.9 um
+wide), over a run of 16.8 um, at (−23, 14.8) and (23, 14.8). signoff's DRC, which runs the kit's
+deck, passed the core, because the deck writes the rule as a two-layer separation between Metal5 and
+its wide part, and in this pair the coincident edges of the two layers shield each other: the same
 separation with KLayout's `transparent` option, run on the drawn core, gives both markers.
 
 ## Cause
