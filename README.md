@@ -147,7 +147,7 @@ with other simulations going, so an idle machine is faster.
 | `make extracted` | extracts the drawn core with `signoff extract` and merges its fingers into `build/merged/vco_core.spice` | about 15 s |
 | `make layout-check` | runs signoff's DRC, LVS and extraction on the drawn cells alone | a few minutes (not timed in this release) |
 | `make layout-plot` | writes `doc/vco_layout.png` from the drawn core | seconds |
-| `make test` | what CI runs: the Python tests, `make extracted`, then `signoff run` on each configuration in `signoff/` | about 105 min (see below) |
+| `make test` | what CI runs: the Python tests, `make extracted`, then `signoff run` on each configuration in `signoff/` | 36 to 105 min (see below) |
 | `make datasheet` | writes the datasheet's tables from the last `signoff run signoff/kahti.toml` | seconds |
 | `make behavioural` | runs the behavioural loop deck that set the first filter and preset values | seconds |
 
@@ -157,7 +157,9 @@ kahti SIGNOFF OPEN, with only the items of `signoff/pending` open, and kahti_vco
 Four model runs at the crossing corners shared the machine with it for about 25 minutes. A run's
 CPU time follows the host's load: a 6 ns cut of the loop deck took 43.3 s of CPU just before that
 run, with other simulations running, against 27.0 s alone at the host's fastest
-(`doc/notes/ci-cpu-budget.md`).
+(`doc/notes/ci-cpu-budget.md`). The clean-clone CI runs of commits 4216d7f and 9476f29, with
+nothing else on the host, took 35.8 and 40.9 minutes of wall time and 174.4 and 203.9
+CPU-minutes, with the same verdicts.
 
 `make` and `make test` install the Python packages they import (`requirements.txt`: numpy, scipy,
 control, matplotlib, pytest, cocotb) with pip in one shared step, `make deps`, the first time.
